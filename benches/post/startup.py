@@ -1,0 +1,63 @@
+"""Electrode charge through power-up, from the startup bench's record."""
+
+import numpy as np
+
+from waveform import MeasureError, crossings, integral, mean, run, table_in_run
+
+COLUMNS = ["time", "v(vdd)", "v(vdd18)", "v(en)", "v(cal_done)", "i(velec)"]
+SETTLED = 0.95           # share of the final supply that counts as settled
+STARTED = 0.05           # share that counts as the start of a ramp
+HOLD_US = 10.0           # one supply alone: current averaged over this long
+GUARD_US = 1.0           # and ending this long before the second ramp
+
+
+def rises(table, name, share):
+    signal = table[name]
+    return crossings(table["time"], signal, share * np.max(signal), True)
+
+
+def measure(table):
+    time = table["time"]
+    current = np.abs(table["i(velec)"])
+    vdd_up, logic_up = rises(table, "v(vdd)", SETTLED), rises(table, "v(vdd18)", SETTLED)
+    vdd_start, logic_start = rises(table, "v(vdd)", STARTED), rises(table, "v(vdd18)", STARTED)
+    en_rise = crossings(time, table["v(en)"] - 0.5 * table["v(vdd18)"], 0.0, True)
+    done_rise = crossings(time, table["v(cal_done)"] - 0.5 * table["v(vdd18)"], 0.0, True)
+    if not len(vdd_up) == len(logic_up) == len(vdd_start) == len(logic_start) > 0:
+        raise MeasureError("supply ramps do not pair up into power-up cases")
+
+    figures = {}
+    strays, ramps, holds = [], [], []
+    for case in range(len(vdd_up)):
+        start = min(vdd_start[case], logic_start[case])
+        settled = max(vdd_up[case], logic_up[case])
+        second_start = max(vdd_start[case], logic_start[case])
+        done = done_rise[done_rise > start]
+        if done.size == 0:
+            raise MeasureError(f"case {case + 1}: calibration never done")
+        if done[0] < settled:
+            raise MeasureError(f"case {case + 1}: calibration done before both supplies settled")
+        enabled = en_rise[(en_rise > start) & (en_rise < done[0])]
+        early = enabled.size > 0 and enabled[0] < settled
+        first = "vdd18_first" if logic_start[case] < vdd_start[case] else "vdd_first"
+        label = f"{first}_en_early" if early else first
+
+        stray = integral(time, current, settled, done[0]) * 1e12
+        ramp = integral(time, current, start, settled) * 1e12
+        hold_end = second_start - GUARD_US * 1e-6
+        hold = mean(time, current, hold_end - HOLD_US * 1e-6, hold_end) * 1e9
+        figures[f"stray_{label}_pc"] = stray
+        figures[f"ramp_{label}_pc"] = ramp
+        figures[f"one_supply_{label}_na"] = hold
+        strays.append(stray)
+        ramps.append(ramp)
+        holds.append(hold)
+
+    figures["stray_charge_pc"] = max(strays)
+    figures["ramp_charge_pc"] = max(ramps)
+    figures["one_supply_leak_na"] = max(holds)
+    return figures
+
+
+if __name__ == "__main__":
+    run(lambda: measure(table_in_run("startup.txt", COLUMNS)))

@@ -1,0 +1,171 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+import dnl  # noqa: E402
+import leakage  # noqa: E402
+import startup  # noqa: E402
+from waveform import MeasureError, read_table  # noqa: E402
+
+US = 1e-6
+VLOGIC = 1.8
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[n] for n in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
+def pwl(time, points):
+    xs, ys = zip(*points)
+    return np.interp(time, np.array(xs) * US, ys)
+
+
+# DNL
+
+LSB = 8e-6
+
+
+def ramp():
+    return LSB * np.arange(16)
+
+
+def test_straight_line_has_no_dnl():
+    value, lsb = dnl.dnl(ramp())
+    assert value == pytest.approx(0, abs=1e-9)
+    assert lsb == pytest.approx(LSB)
+
+
+def test_one_wide_step_is_found():
+    currents = ramp()
+    currents[8:] += 0.3 * LSB          # the code 8 step is 1.3 LSB
+    value, _ = dnl.dnl(currents)
+    lsb = (currents[-1] - currents[0]) / 15
+    assert value == pytest.approx(1.3 * LSB / lsb - 1, rel=1e-6)
+    assert 0.25 < value < 0.35
+
+
+@pytest.mark.parametrize("bad_phase", ["isink", "isource"])
+def test_dnl_takes_worse_phase(bad_phase):
+    table = {"isink": ramp(), "isource": ramp()}
+    table[bad_phase] = ramp().copy()
+    table[bad_phase][4:] += 0.2 * LSB
+    figures = dnl.measure(table)
+    assert figures["dnl_lsb"] == pytest.approx(figures[f"dnl_{bad_phase[1:]}_lsb"])
+    assert figures["dnl_lsb"] > 0.15
+
+
+def test_falling_current_is_refused():
+    with pytest.raises(MeasureError):
+        dnl.dnl(ramp()[::-1])
+
+
+def test_wrong_code_count_is_refused():
+    with pytest.raises(MeasureError):
+        dnl.dnl(ramp()[:15])
+
+
+def test_dnl_table_garbled_fails(tmp_path):
+    path = tmp_path / "dnl.txt"
+    path.write_text("isink isource\n1e-6 1e-6\n2e-6 nope\n3e-6 3e-6\n")
+    with pytest.raises(MeasureError):
+        read_table(str(path), ["isink", "isource"])
+
+
+# LEAKAGE
+
+def leakage_record(tmp_path, low_na, armed_na):
+    time = np.linspace(0, 290 * US, 29001)
+    force = pwl(time, [(0, 0), (5, 2.5), (10, 2.5), (10.01, 0.9), (30, 0.9), (30.01, 2.5), (50, 2.5),
+                       (50.01, 4.1), (70, 4.1), (70.01, 2.5), (230, 2.5), (230.01, 0.9), (250, 0.9),
+                       (250.01, 2.5), (270, 2.5), (270.01, 4.1), (290, 4.1)])
+    en = VLOGIC * (time > 80 * US)
+    done = VLOGIC * (time > 210 * US)
+    current = np.zeros_like(time)
+    for (start, stop), value in zip([(10, 30), (30, 50), (50, 70)], low_na):
+        current[(time > start * US) & (time < stop * US)] = value * 1e-9
+    for (start, stop), value in zip([(230, 250), (250, 270), (270, 290)], armed_na):
+        current[(time > start * US) & (time <= stop * US)] = value * 1e-9
+    return write(tmp_path / "leakage.txt", {"time": time, "v(vdd18)": np.full_like(time, VLOGIC),
+                                            "v(en)": en, "v(cal_done)": done, "v(force)": force,
+                                            "i(velec)": current})
+
+
+def test_leakage_known_values(tmp_path):
+    path = leakage_record(tmp_path, [1.0, -2.0, 0.5], [0.2, 3.0, -0.1])
+    figures = leakage.measure(read_table(path, leakage.COLUMNS))
+    assert figures["leak_en_low_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["leak_armed_na"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["idle_leakage_na"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_leakage_worst_in_either_state(tmp_path):
+    path = leakage_record(tmp_path, [4.0, 0.1, 0.1], [0.2, 1.0, 0.1])
+    figures = leakage.measure(read_table(path, leakage.COLUMNS))
+    assert figures["idle_leakage_na"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_leakage_without_armed_state_fails(tmp_path):
+    path = leakage_record(tmp_path, [1.0, 1.0, 1.0], [1.0, 1.0, 1.0])
+    table = read_table(path, leakage.COLUMNS)
+    table["v(cal_done)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        leakage.measure(table)
+
+
+# STARTUP
+
+def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(260, 660, 1071), hold_na=0.0):
+    time = np.linspace(0, 1160 * US, 116001)
+    vdd = pwl(time, [(0, 0), (110, 0), (120, 5), (320, 5), (330, 0), (400, 0), (410, 5), (720, 5),
+                     (730, 0), (920, 0), (930, 5), (1160, 5)])
+    logic = pwl(time, [(0, 0), (10, 1.8), (320, 1.8), (330, 0), (510, 0), (520, 1.8), (720, 1.8),
+                       (730, 0), (800, 0), (810, 1.8), (1160, 1.8)])
+    en = pwl(time, [(0, 0), (130, 0), (130.01, 1.8), (300, 1.8), (300.01, 0), (530, 0), (530.01, 1.8),
+                    (700, 1.8), (700.01, 0), (820, 0), (820.01, 1.8), (1160, 1.8)])
+    done = np.zeros_like(time)
+    current = np.zeros_like(time)
+    windows = [(120, 300), (520, 700), (930, 1150)]
+    holds = [(90, 110), (490, 510), (900, 920)]
+    for (start, stop), finish, stray, (h0, h1) in zip(windows, done_us, stray_na, holds):
+        done[(time > finish * US) & (time < stop * US)] = 1.8
+        current[(time > start * US) & (time < finish * US)] = stray * 1e-9
+        current[(time > h0 * US) & (time < h1 * US)] = hold_na * 1e-9
+    return write(tmp_path / "startup.txt", {"time": time, "v(vdd)": vdd, "v(vdd18)": logic, "v(en)": en,
+                                            "v(cal_done)": done, "i(velec)": current})
+
+
+def test_startup_known_charge(tmp_path):
+    # 10 nA for 140 us from settled supplies to done is 1.4 pC.
+    path = startup_record(tmp_path, stray_na=(10.0, 0.0, 0.0))
+    figures = startup.measure(read_table(path, startup.COLUMNS))
+    assert figures["stray_vdd18_first_pc"] == pytest.approx(1.4, rel=0.01)
+    assert figures["stray_charge_pc"] == pytest.approx(1.4, rel=0.01)
+    assert "stray_vdd18_first_en_early_pc" in figures
+    assert "stray_vdd_first_pc" in figures
+
+
+@pytest.mark.parametrize("strays", [(10.0, 30.0, 0.0), (30.0, 10.0, 0.0)])
+def test_startup_takes_worse_case(tmp_path, strays):
+    path = startup_record(tmp_path, stray_na=strays)
+    figures = startup.measure(read_table(path, startup.COLUMNS))
+    assert figures["stray_charge_pc"] == pytest.approx(30.0 * 140e-3, rel=0.01)
+
+
+def test_startup_one_supply_current(tmp_path):
+    path = startup_record(tmp_path, hold_na=-7.0)
+    figures = startup.measure(read_table(path, startup.COLUMNS))
+    assert figures["one_supply_leak_na"] == pytest.approx(7.0, rel=0.01)
+
+
+def test_calibration_before_vdd_fails(tmp_path):
+    path = startup_record(tmp_path, done_us=(260, 660, 900))
+    with pytest.raises(MeasureError):
+        startup.measure(read_table(path, startup.COLUMNS))
