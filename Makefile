@@ -38,3 +38,19 @@ build/spice/stdcells.spice: $(STDCELL_SPICE) Makefile
 
 clean:
 	rm -rf build
+
+# MAIN JOB AND TESTS
+.PHONY: pulse test check
+pulse: all
+	signoff sim signoff/channel.toml pulse --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+check: all test
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
