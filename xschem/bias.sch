@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 280 440 0 0 {name=l62 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l63 sig_type=std_logic lab=P3}
 C {devices/lab_pin.sym} 320 440 0 1 {name=l64 sig_type=std_logic lab=P3}
 T {cascode in own well, 2 units density} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1100 0 0 {name=MPS3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -1070 0 1 {name=l65 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 580 -1100 0 0 {name=l66 sig_type=std_logic lab=CAL_ON_B}
-C {devices/lab_pin.sym} 620 -1130 0 1 {name=l67 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 620 -1100 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {series switch, 20 mV drop} 660 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -1100 0 0 {name=MNS3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1130 0 1 {name=l65 sig_type=std_logic lab=Q3}
+C {devices/lab_pin.sym} 580 -1100 0 0 {name=l66 sig_type=std_logic lab=CAL_ON}
+C {devices/lab_pin.sym} 620 -1070 0 1 {name=l67 sig_type=std_logic lab=IB_INT}
+C {devices/lab_pin.sym} 620 -1100 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {series switch, Vgs 4 V} 660 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -880 0 0 {name=MP4[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -850 0 1 {name=l69 sig_type=std_logic lab=P4}
 C {devices/lab_pin.sym} 580 -880 0 0 {name=l70 sig_type=std_logic lab=PB}
@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 580 -660 0 0 {name=l74 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 620 -690 0 1 {name=l75 sig_type=std_logic lab=P4}
 C {devices/lab_pin.sym} 620 -660 0 1 {name=l76 sig_type=std_logic lab=P4}
 T {cascode in own well, 2 units density} 660 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -440 0 0 {name=MPS4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -410 0 1 {name=l77 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 580 -440 0 0 {name=l78 sig_type=std_logic lab=CAL_ON_B}
-C {devices/lab_pin.sym} 620 -470 0 1 {name=l79 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 620 -440 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {series switch, 20 mV drop} 660 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -440 0 0 {name=MNS4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l77 sig_type=std_logic lab=Q4}
+C {devices/lab_pin.sym} 580 -440 0 0 {name=l78 sig_type=std_logic lab=CAL_ON}
+C {devices/lab_pin.sym} 620 -410 0 1 {name=l79 sig_type=std_logic lab=IB_CMP}
+C {devices/lab_pin.sym} 620 -440 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {series switch, Vgs 4 V} 660 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -220 0 0 {name=MND3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l81 sig_type=std_logic lab=IB_INT}
 C {devices/lab_pin.sym} 580 -220 0 0 {name=l82 sig_type=std_logic lab=CAL_ON_B}
