@@ -16,6 +16,7 @@ C {devices/opin.sym} -400 -960 0 0 {name=p9 lab=IBN_DAC}
 C {devices/opin.sym} -400 -930 0 0 {name=p10 lab=IBP_MIR}
 C {devices/opin.sym} -400 -900 0 0 {name=p11 lab=IB_INT}
 C {devices/opin.sym} -400 -870 0 0 {name=p12 lab=IB_CMP}
+T {NMOS REFERENCE AND SINK} -40 -1220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -1100 0 0 {name=MNC0[1:0] W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1130 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -20 -1100 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
@@ -64,6 +65,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l30 sig_type=std_logic lab=BIAS_ON_B}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {grounds mirror gates when down} 60 480 0 0 0.2 0.2 {}
+T {PMOS REFERENCE AND SOURCES} 260 -1220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -1100 0 0 {name=MP0 W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -1070 0 1 {name=l33 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 280 -1100 0 0 {name=l34 sig_type=std_logic lab=PB}
@@ -112,75 +114,77 @@ C {devices/lab_pin.sym} 280 440 0 0 {name=l62 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l63 sig_type=std_logic lab=P3}
 C {devices/lab_pin.sym} 320 440 0 1 {name=l64 sig_type=std_logic lab=P3}
 T {cascode in own well, 2 units density} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -1100 0 0 {name=MNS3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -1130 0 1 {name=l65 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 580 -1100 0 0 {name=l66 sig_type=std_logic lab=CAL_ON}
-C {devices/lab_pin.sym} 620 -1070 0 1 {name=l67 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 620 -1100 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {series switch, Vgs 4 V} 660 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -880 0 0 {name=MP4[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -850 0 1 {name=l69 sig_type=std_logic lab=P4}
-C {devices/lab_pin.sym} 580 -880 0 0 {name=l70 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 620 -910 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -880 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {2 units, 1 uA} 660 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -660 0 0 {name=MPC4[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -630 0 1 {name=l73 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 580 -660 0 0 {name=l74 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 620 -690 0 1 {name=l75 sig_type=std_logic lab=P4}
-C {devices/lab_pin.sym} 620 -660 0 1 {name=l76 sig_type=std_logic lab=P4}
-T {cascode in own well, 2 units density} 660 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -440 0 0 {name=MNS4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -470 0 1 {name=l77 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 580 -440 0 0 {name=l78 sig_type=std_logic lab=CAL_ON}
-C {devices/lab_pin.sym} 620 -410 0 1 {name=l79 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 620 -440 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {series switch, Vgs 4 V} 660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -220 0 0 {name=MND3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -250 0 1 {name=l81 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 580 -220 0 0 {name=l82 sig_type=std_logic lab=CAL_ON_B}
-C {devices/lab_pin.sym} 620 -190 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 -220 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {holds integrator bias at 0 V} 660 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MND4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l85 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l86 sig_type=std_logic lab=CAL_ON_B}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {holds comparator bias at 0 V} 660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 220 0 0 {name=MPOFF0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l89 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l90 sig_type=std_logic lab=BIAS_ON}
-C {devices/lab_pin.sym} 620 190 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {lifts mirror gates when down} 660 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 440 0 0 {name=MPOFF1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 470 0 1 {name=l93 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 580 440 0 0 {name=l94 sig_type=std_logic lab=BIAS_ON}
-C {devices/lab_pin.sym} 620 410 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 440 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {lifts cascode gates when down} 660 480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -1100 0 0 {name=CW_IBIAS m=1 value=50f}
-C {devices/lab_pin.sym} 900 -1130 0 1 {name=l97 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 900 -1070 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {pad route estimate} 960 -1060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -880 0 0 {name=CW_IREF m=1 value=100f}
-C {devices/lab_pin.sym} 900 -910 0 1 {name=l99 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 900 -850 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {route to DAC reference estimate} 960 -840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -660 0 0 {name=CW_IBN m=1 value=100f}
-C {devices/lab_pin.sym} 900 -690 0 1 {name=l101 sig_type=std_logic lab=IBN_DAC}
-C {devices/lab_pin.sym} 900 -630 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {route to DAC estimate} 960 -620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -440 0 0 {name=CW_IBP m=1 value=100f}
-C {devices/lab_pin.sym} 900 -470 0 1 {name=l103 sig_type=std_logic lab=IBP_MIR}
-C {devices/lab_pin.sym} 900 -410 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {route to source mirror estimate} 960 -400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -220 0 0 {name=CW_IBINT m=1 value=50f}
-C {devices/lab_pin.sym} 900 -250 0 1 {name=l105 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 900 -190 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {route to integrator estimate} 960 -180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 0 0 0 {name=CW_IBCMP m=1 value=50f}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l107 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {route to comparator estimate} 960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 660 0 0 {name=MNS3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l65 sig_type=std_logic lab=Q3}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l66 sig_type=std_logic lab=CAL_ON}
+C {devices/lab_pin.sym} 320 690 0 1 {name=l67 sig_type=std_logic lab=IB_INT}
+C {devices/lab_pin.sym} 320 660 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {series switch, Vgs 4 V} 360 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 880 0 0 {name=MP4[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 910 0 1 {name=l69 sig_type=std_logic lab=P4}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l70 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 320 850 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 880 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {2 units, 1 uA} 360 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1100 0 0 {name=MPC4[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1070 0 1 {name=l73 sig_type=std_logic lab=Q4}
+C {devices/lab_pin.sym} 580 -1100 0 0 {name=l74 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 620 -1130 0 1 {name=l75 sig_type=std_logic lab=P4}
+C {devices/lab_pin.sym} 620 -1100 0 1 {name=l76 sig_type=std_logic lab=P4}
+T {cascode in own well, 2 units density} 660 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -880 0 0 {name=MNS4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -910 0 1 {name=l77 sig_type=std_logic lab=Q4}
+C {devices/lab_pin.sym} 580 -880 0 0 {name=l78 sig_type=std_logic lab=CAL_ON}
+C {devices/lab_pin.sym} 620 -850 0 1 {name=l79 sig_type=std_logic lab=IB_CMP}
+C {devices/lab_pin.sym} 620 -880 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {series switch, Vgs 4 V} 660 -840 0 0 0.2 0.2 {}
+T {POWER-DOWN} 860 -1220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -1100 0 0 {name=MND3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -1130 0 1 {name=l81 sig_type=std_logic lab=IB_INT}
+C {devices/lab_pin.sym} 880 -1100 0 0 {name=l82 sig_type=std_logic lab=CAL_ON_B}
+C {devices/lab_pin.sym} 920 -1070 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 -1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {holds integrator bias at 0 V} 960 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -880 0 0 {name=MND4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -910 0 1 {name=l85 sig_type=std_logic lab=IB_CMP}
+C {devices/lab_pin.sym} 880 -880 0 0 {name=l86 sig_type=std_logic lab=CAL_ON_B}
+C {devices/lab_pin.sym} 920 -850 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 -880 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {holds comparator bias at 0 V} 960 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -660 0 0 {name=MPOFF0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -630 0 1 {name=l89 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 880 -660 0 0 {name=l90 sig_type=std_logic lab=BIAS_ON}
+C {devices/lab_pin.sym} 920 -690 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -660 0 1 {name=l92 sig_type=std_logic lab=VDD}
+T {lifts mirror gates when down} 960 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -440 0 0 {name=MPOFF1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -410 0 1 {name=l93 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 880 -440 0 0 {name=l94 sig_type=std_logic lab=BIAS_ON}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -440 0 1 {name=l96 sig_type=std_logic lab=VDD}
+T {lifts cascode gates when down} 960 -400 0 0 0.2 0.2 {}
+T {WIRE LOADS} 1160 -1220 0 0 0.4 0.4 {}
+C {devices/capa.sym} 1200 -1100 0 0 {name=CW_IBIAS m=1 value=50f}
+C {devices/lab_pin.sym} 1200 -1130 0 1 {name=l97 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1200 -1070 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {pad route estimate} 1260 -1060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -880 0 0 {name=CW_IREF m=1 value=100f}
+C {devices/lab_pin.sym} 1200 -910 0 1 {name=l99 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1200 -850 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {route to DAC reference estimate} 1260 -840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -660 0 0 {name=CW_IBN m=1 value=100f}
+C {devices/lab_pin.sym} 1200 -690 0 1 {name=l101 sig_type=std_logic lab=IBN_DAC}
+C {devices/lab_pin.sym} 1200 -630 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {route to DAC estimate} 1260 -620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -440 0 0 {name=CW_IBP m=1 value=100f}
+C {devices/lab_pin.sym} 1200 -470 0 1 {name=l103 sig_type=std_logic lab=IBP_MIR}
+C {devices/lab_pin.sym} 1200 -410 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {route to source mirror estimate} 1260 -400 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -220 0 0 {name=CW_IBINT m=1 value=50f}
+C {devices/lab_pin.sym} 1200 -250 0 1 {name=l105 sig_type=std_logic lab=IB_INT}
+C {devices/lab_pin.sym} 1200 -190 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {route to integrator estimate} 1260 -180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 0 0 0 {name=CW_IBCMP m=1 value=50f}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l107 sig_type=std_logic lab=IB_CMP}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {route to comparator estimate} 1260 40 0 0 0.2 0.2 {}
