@@ -56,8 +56,8 @@ save v(inp) v(out) i(vmcmp) i(vmcmp18) i(vmib)
 * TRIP POINT AND SUPPLY THERE
 * The output stage draws most while the second stage sits between the rails, within a
 * few microvolts of the trip point, so a fine sweep follows the coarse one.
-let sweep_from = half - 0.01
-let sweep_to = half + 0.01
+let sweep_from = half - 0.05
+let sweep_to = half + 0.05
 dc vinp $&sweep_from $&sweep_to 100u
 meas dc coarse_at when v(out) = $&logic_half cross = 1
 let fine_from = coarse_at - 100u

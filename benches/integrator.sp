@@ -61,6 +61,8 @@ VPROBE xint.amp_inn caln dc 0 ac 0
 IPROBE 0 xint.amp_inn dc 0 ac 0
 RDC intout caln 1e12
 
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
 save v(caln) v(intout) v(vref) v(xint.amp_inn) i(vprobe) i(vmbias) i(vmint) i(vmcmp) i(vmcmp18) v(comp) v(rst)
@@ -104,12 +106,29 @@ meas tran caln_52 find v(caln) at = 52u
 meas tran ref_52 find v(vref) at = 52u
 meas tran caln_68 find v(caln) at = 68u
 meas tran ref_68 find v(vref) at = 68u
+meas tran comp_48 find v(comp) at = 48u
+meas tran comp_64 find v(comp) at = 64u
+
+* OUTPUT DRIVE AT THE SWING LIMITS
+* Whatever part of the 20 uA difference the output stage does not carry through Cint
+* charges CW_CALN, so the CALN slope where INTOUT passes 0.5 V from either rail gives it.
+let caln_slope = deriv(v(caln))
+let swing_high = supply - 0.5
+meas tran high_at when v(intout) = $&swing_high rise = 1 from = 36u
+meas tran low_at when v(intout) = 0.5 fall = 1 from = 52u
+meas tran slope_high find caln_slope at = high_at
+meas tran slope_low find caln_slope at = low_at
+
 let ramp_pos = out_16 - out_4
 let ramp_neg = out_32 - out_20
 let sat_sign = (out_48 - ref_48 gt 0) and (out_64 - ref_64 lt 0)
 let settle_pos = abs(caln_52 - ref_52) * 1000
 let settle_neg = abs(caln_68 - ref_68) * 1000
 let settle = (settle_pos + settle_neg + abs(settle_pos - settle_neg)) / 2
+
+let comp_sign = (comp_48 gt 0.9) and (comp_64 lt 0.9)
+let drive_source = 20 - 2e-6 * abs(slope_high)
+let drive_sink = 20 - 2e-6 * abs(slope_low)
 
 let int_supply = 1e6 * (int_reset_a + int_ramp_a + abs(int_reset_a - int_ramp_a)) / 2
 let bias_supply = 1e6 * bias_a
@@ -119,6 +138,9 @@ echo "ramp_pos_v = $&ramp_pos"
 echo "ramp_neg_v = $&ramp_neg"
 echo "sat_sign_ok = $&sat_sign"
 echo "reset_settle_mv = $&settle"
+echo "sat_comp_ok = $&comp_sign"
+echo "drive_source_ua = $&drive_source"
+echo "drive_sink_ua = $&drive_sink"
 .endc
 
 .end

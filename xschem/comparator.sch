@@ -37,13 +37,13 @@ C {devices/lab_pin.sym} -20 -440 0 0 {name=l14 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {2 uA tail, 4 units} 60 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -220 0 0 {name=MPA W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -220 0 0 {name=MPA W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l17 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l20 sig_type=std_logic lab=TAIL}
-T {gm/I 17, own well} 60 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPO W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {gm/I 17, sigma 2 mV, own well} 60 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPO W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l21 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=TAIL}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 580 -660 0 0 {name=l66 sig_type=std_logic lab=EN18}
 C {devices/lab_pin.sym} 620 -630 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -660 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {enable inverter} 660 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=MGP1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=MGP1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=l69 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 580 -440 0 0 {name=l70 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l71 sig_type=std_logic lab=VDD18}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 580 -220 0 0 {name=l74 sig_type=std_logic lab=EN18}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l75 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l76 sig_type=std_logic lab=VDD18}
 T {NAND enable leg} 660 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MGN1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MGN1 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l77 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l78 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l79 sig_type=std_logic lab=YS}
@@ -141,18 +141,18 @@ C {devices/lab_pin.sym} 580 220 0 0 {name=l82 sig_type=std_logic lab=EN18}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {NAND enable leg} 660 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MOP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MOP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l85 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 440 0 0 {name=l86 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 620 410 0 1 {name=l87 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 620 440 0 1 {name=l88 sig_type=std_logic lab=VDD18}
-T {drives one buf_1 input} 660 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MON W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long, one buf_1 input is light} 660 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MON W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l89 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 660 0 0 {name=l90 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 620 690 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {drives one buf_1 input} 660 700 0 0 0.2 0.2 {}
+T {long, one buf_1 input is light} 660 700 0 0 0.2 0.2 {}
 T {WIRE LOADS} 860 -1220 0 0 0.4 0.4 {}
 C {devices/capa.sym} 900 -1100 0 0 {name=CW_OUT m=1 value=20f}
 C {devices/lab_pin.sym} 900 -1130 0 1 {name=l93 sig_type=std_logic lab=OUT}
