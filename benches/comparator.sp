@@ -56,13 +56,13 @@ save v(inp) v(out) i(vmcmp) i(vmcmp18) i(vmib)
 * TRIP POINT AND SUPPLY THERE
 * The output stage draws most while the second stage sits between the rails, within a
 * few microvolts of the trip point, so a fine sweep follows the coarse one.
-let sweep_from = half - 0.05
-let sweep_to = half + 0.05
-dc vinp $&sweep_from $&sweep_to 100u
+let sweep_from = half - 0.03
+let sweep_to = half + 0.03
+dc vinp $&sweep_from $&sweep_to 500u
 meas dc coarse_at when v(out) = $&logic_half cross = 1
-let fine_from = coarse_at - 100u
-let fine_to = coarse_at + 100u
-dc vinp $&fine_from $&fine_to 1u
+let fine_from = coarse_at - 600u
+let fine_to = coarse_at + 600u
+dc vinp $&fine_from $&fine_to 5u
 meas dc trip_at when v(out) = $&logic_half cross = 1
 let offset = (trip_at - half) * 1000
 echo "offset_mv = $&offset"
