@@ -54,3 +54,11 @@ check: all test
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# SCHEMATICS WRITTEN FROM DEVICE LISTS
+.PHONY: schematics
+schematics:
+	for list in xschem/lists/*.list; do \
+	  name=$$(basename $$list .list); \
+	  python3 scripts/xschem_from_list.py $$list xschem/$$name.sch xschem/$$name.sym; \
+	done

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by scripts/xschem_from_list.py from xschem/lists/comparator.list. Edit the list, not this file.} -400 -1450 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -1170 0 0 {name=p2 lab=VDD18}
 C {devices/iopin.sym} -400 -1140 0 0 {name=p3 lab=VSS}
