@@ -1,0 +1,617 @@
+// Self-checking testbench of the channel controller with a behavioural analog side.
+`timescale 1ns / 1ps
+
+module tb_controller;
+
+    localparam real PERIOD = 1000.0;
+
+    // STIMULUS
+    logic       clk = 1'b0;
+    logic       por_n;  // left unknown until the first assertion, as at power-up
+    logic       en = 1'b0;
+    logic [3:0] code = 4'd0;
+    logic [1:0] rng = 2'd1;
+    logic       ph_cath = 1'b0;
+    logic       ph_anod = 1'b0;
+    logic       comp;
+
+    // DUT
+    logic       cal_done;
+    logic [5:0] trim;
+    logic [3:0] sel_a, sel_b, sel_c;
+    logic       s_cath, s_cal, f_on, m_on, anod, m_cal, half, int_rst, bias_on, cal_on;
+
+    controller dut (
+        .clk(clk), .por_n(por_n), .en(en), .code(code), .rng(rng),
+        .ph_cath(ph_cath), .ph_anod(ph_anod), .comp(comp),
+        .cal_done(cal_done), .trim(trim), .sel_a(sel_a), .sel_b(sel_b), .sel_c(sel_c),
+        .s_cath(s_cath), .s_cal(s_cal), .f_on(f_on), .m_on(m_on), .anod(anod),
+        .m_cal(m_cal), .half(half), .int_rst(int_rst), .bias_on(bias_on), .cal_on(cal_on)
+    );
+
+    wire [41:0] outputs = {cal_done, trim, sel_a, sel_b, sel_c, s_cath, s_cal, f_on, m_on,
+                           anod, m_cal, half, int_rst, bias_on, cal_on};
+
+    // CLOCK
+    logic clock_run = 1'b1;
+
+    always begin
+        #(PERIOD / 2);
+        if (clock_run) clk = !clk;
+    end
+
+    // FAILURE COUNT
+    int failures = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
+    endtask
+
+    task automatic check(input logic condition, input string what);
+        if (condition !== 1'b1) fail(what);
+    endtask
+
+    // COMPARATOR MODEL
+    // The source equals the sink at a hidden trim target. The answer is inverted while
+    // the integrator is reset and for the first 11.5 us of integration, so a decision
+    // taken before the end of the 12-cycle window is wrong.
+    localparam int NORMAL = 0, STUCK_LOW = 1, STUCK_HIGH = 2;
+
+    int      comp_mode = NORMAL;
+    real     target = 32.5;
+    realtime reset_fall = 0.0;
+
+    always @(negedge int_rst) reset_fall = $realtime;
+
+    always begin
+        #50;
+        if (comp_mode == STUCK_LOW) comp = 1'b0;
+        else if (comp_mode == STUCK_HIGH) comp = 1'b1;
+        else if (cal_on !== 1'b1) comp = 1'b0;
+        else if (int_rst || $realtime - reset_fall < 11500.0) comp = !(trim < target);
+        else comp = (trim < target);
+    end
+
+    // UNKNOWN OUTPUTS
+    logic [41:0] unknown_seen = '0;
+    logic        watch_unknown = 1'b0;
+
+    always begin
+        #10;
+        if (watch_unknown && ^outputs === 1'bx)
+            for (int i = 0; i < 42; i++)
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_seen[i] = 1'b1;
+    end
+
+    // PHASE MONITOR
+    // Every delivered anodic phase must follow a delivered cathodic phase, start and end
+    // with its enable, and carry the cathodic phase's switch setting and width.
+    logic        strict = 1'b1;  // cleared where a case overlaps the enables on purpose
+    logic [1:0]  range_expected = 2'd0;
+    logic [5:0]  trim_expected = 6'd0;
+    logic [3:0]  code_at_rise;
+    realtime     cath_edge = 0.0, anod_edge = 0.0;
+    realtime     cath_start = 0.0, cath_width = 0.0, anod_start = 0.0;
+    int          cath_phases = 0, anod_phases = 0;
+    logic        owed_model = 1'b0;
+    wire  [19:0] setting = {sel_a, sel_b, sel_c, trim, half, bias_on};
+    logic [19:0] cath_setting;
+
+    function automatic logic [19:0] setting_for(input logic [3:0] level, input logic [1:0] range_value,
+                                               input logic [5:0] trim_value);
+        logic [3:0] b_leg, c_leg;
+        b_leg = (range_value != 2'd0) ? level : 4'h0;
+        c_leg = (range_value == 2'd2) ? level : 4'h0;
+        return {level, b_leg, c_leg, trim_value, 1'b1, 1'b1};
+    endfunction
+
+    always @(posedge ph_cath) begin
+        cath_edge    = $realtime;
+        code_at_rise = code;
+    end
+
+    always @(posedge ph_anod) anod_edge = $realtime;
+
+    always @(posedge s_cath) begin
+        cath_phases++;
+        cath_start = $realtime;
+        if (owed_model) fail("cathodic phase while an anodic phase is owed");
+        if (strict && $realtime - cath_edge > 0.5) fail("cathodic phase started after its enable");
+    end
+
+    always @(posedge s_cath) begin
+        #1;
+        cath_setting = setting;
+        if (setting !== setting_for(code_at_rise, range_expected, trim_expected))
+            fail($sformatf("cathodic setting %h, expected %h", setting,
+                           setting_for(code_at_rise, range_expected, trim_expected)));
+        if (!(f_on && m_on && cal_done) || cal_on) fail("cathodic phase outside the armed state");
+    end
+
+    always @(negedge s_cath) begin
+        cath_width = $realtime - cath_start;
+        owed_model = 1'b1;
+        if (strict && ph_cath) fail("cathodic phase cut short");
+    end
+
+    always @(posedge anod) begin
+        anod_phases++;
+        anod_start = $realtime;
+        if (!owed_model) fail("lone anodic phase");
+        if (strict && $realtime - anod_edge > 0.5) fail("anodic phase started after its enable");
+    end
+
+    always @(posedge anod) begin
+        #1;
+        if (setting !== cath_setting)
+            fail($sformatf("anodic setting %h differs from cathodic %h", setting, cath_setting));
+        if (!(f_on && m_on) || cal_on) fail("anodic phase without the mirror on");
+    end
+
+    always @(negedge anod) begin
+        if (strict && ph_anod) fail("anodic phase cut short");
+        if (strict && ($realtime - anod_start - cath_width > 1.0 || cath_width - ($realtime - anod_start) > 1.0))
+            fail($sformatf("anodic width %0.0f ns, cathodic %0.0f ns", $realtime - anod_start, cath_width));
+    end
+
+    // The pulse closes when an enable that carried its anodic phase falls.
+    int anod_phases_closed = 0;
+
+    always @(negedge ph_anod) begin
+        if (anod_phases != anod_phases_closed) owed_model = 1'b0;
+        anod_phases_closed = anod_phases;
+    end
+
+    always @(setting) begin
+        if (s_cath && $realtime - cath_start > 0.5) fail("setting moved inside a cathodic phase");
+        if (anod && $realtime - anod_start > 0.5) fail("setting moved inside an anodic phase");
+        if (owed_model && !s_cath && !anod && por_n) fail("setting moved while an anodic phase was owed");
+    end
+
+    // Combinational rules, sampled off the integer-ns stimulus edges
+    always begin
+        #9.75;
+        if (por_n === 1'b1) begin
+            if (s_cath && !(ph_cath && !ph_anod)) fail("cathodic switch without its enable alone");
+            if (anod && !(ph_anod && !ph_cath)) fail("anodic switch without its enable alone");
+            if ((s_cath || anod) && (cal_on || s_cal || m_cal || !bias_on)) fail("phase during calibration");
+            if (owed_model && !(f_on && m_on && bias_on)) fail("mirror off while an anodic phase is owed");
+        end
+        #0.25;
+    end
+
+    // EDGE TIMES
+    realtime bias_rise = 0.0, bias_fall = 0.0, done_rise = 0.0, cal_rise = 0.0;
+    int      done_rises = 0, bias_falls = 0;
+
+    always @(posedge bias_on) bias_rise = $realtime;
+    always @(negedge bias_on) begin bias_fall = $realtime; bias_falls++; end
+    always @(posedge cal_done) begin done_rise = $realtime; done_rises++; end
+    always @(posedge cal_on) cal_rise = $realtime;
+
+    // INTEGRATOR RESET MONITOR
+    realtime reset_rise = 0.0;
+    int      searches = 0;
+
+    always @(posedge int_rst) begin
+        reset_rise = $realtime;
+        if (cal_on && $realtime - cal_rise > 1.0 && reset_fall > cal_rise
+            && ($realtime - reset_fall < 13999.0 || $realtime - reset_fall > 14001.0))
+            fail($sformatf("integrate and decide took %0.0f ns", $realtime - reset_fall));
+    end
+
+    always @(negedge int_rst) begin
+        if (por_n === 1'b1 && reset_rise > 0.0) begin
+            if ($realtime - reset_rise > 19999.0 && $realtime - reset_rise < 20001.0) searches++;
+            else if ($realtime - reset_rise < 3999.0 || $realtime - reset_rise > 4001.0)
+                fail($sformatf("integrator reset lasted %0.0f ns", $realtime - reset_rise));
+        end
+    end
+
+    // HELPERS
+    // ports by reference are missing in Icarus, so the wait is a macro
+    real waited;
+
+`define WAIT_FOR(SIGNAL, VALUE, TIMEOUT, WHAT) \
+    begin \
+        waited = 0.0; \
+        while ((SIGNAL) !== (VALUE) && waited < (TIMEOUT)) begin #10; waited += 10.0; end \
+        if ((SIGNAL) !== (VALUE)) fail({"timed out waiting for ", WHAT}); \
+    end
+
+    task automatic power_on_reset();
+        ph_cath = 1'b0;
+        ph_anod = 1'b0;
+        #333 por_n = 1'b0;
+        #2000;
+        check(outputs === 42'd0, "outputs not cleared by por_n");
+        por_n = 1'b1;
+        #1000;
+        owed_model = 1'b0;
+    endtask
+
+    // en rises 137 ns after a clock edge; calibration must start on the third edge and end
+    // 124 cycles later
+    task automatic calibrate(input real target_value, input logic [1:0] range_value, input int trim_value);
+        realtime en_rise;
+        target = target_value;
+        rng    = range_value;
+        @(posedge clk);
+        #137;
+        en      = 1'b1;
+        en_rise = $realtime;
+        `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
+        check(bias_rise - en_rise > 2000.0 && bias_rise - en_rise < 3000.0, "calibration start not 3 edges after en");
+        #60000;
+        check(cal_on && s_cal && m_cal && f_on && m_on && int_rst === 1'b0 && !half && !cal_done,
+              "switches during the search");
+        check(sel_a == 4'hF && sel_b == ((range_value != 0) ? 4'hF : 4'h0) && sel_c == ((range_value == 2) ? 4'hF : 4'h0),
+              "calibration code is not 15 of the range");
+        `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done")
+        check(done_rise - bias_rise > 123999.0 && done_rise - bias_rise < 124001.0,
+              $sformatf("search took %0.0f ns", done_rise - bias_rise));
+        check(trim == trim_value[5:0], $sformatf("trim %0d, expected %0d", trim, trim_value));
+        check(half && bias_on && !cal_on && !s_cal && !m_cal && !f_on && !m_on && !int_rst,
+              "switches after calibration");
+        range_expected = range_value;
+        trim_expected  = trim_value[5:0];
+    endtask
+
+    task automatic pulse(input int cath_ns, input int gap_ns, input int anod_ns);
+        ph_cath = 1'b1;
+        #(cath_ns);
+        ph_cath = 1'b0;
+        #(gap_ns);
+        ph_anod = 1'b1;
+        #(anod_ns);
+        ph_anod = 1'b0;
+    endtask
+
+    task automatic power_down();
+        en = 1'b0;
+        `WAIT_FOR(bias_on, 1'b0, 20000.0, "power-down")
+        check(!cal_done && !half && !cal_on && !s_cath && !anod && !f_on && !m_on && sel_a == 0 && sel_b == 0 && sel_c == 0,
+              "outputs after power-down");
+        #5000;
+    endtask
+
+    task automatic expect_phases(input int cath_before, input int anod_before, input int cath_added,
+                                 input int anod_added, input string what);
+        check(cath_phases - cath_before == cath_added && anod_phases - anod_before == anod_added,
+              $sformatf("%s: %0d cathodic and %0d anodic phases, expected %0d and %0d", what,
+                        cath_phases - cath_before, anod_phases - anod_before, cath_added, anod_added));
+    endtask
+
+    // PULSE TRAIN
+    logic train_on = 1'b0;
+
+    always begin
+        wait (train_on);
+        ph_cath = 1'b1;
+        #20011;
+        ph_cath = 1'b0;
+        #8003;
+        ph_anod = 1'b1;
+        #20011;
+        ph_anod = 1'b0;
+        #11977;
+    end
+
+    // CASES
+    int cath_before, anod_before, bias_falls_before, done_rises_before, searches_before;
+    realtime mark;
+
+    initial begin
+        // power-up
+        #1 por_n = 1'b0;
+        #1 watch_unknown = 1'b1;
+        #5000;
+        check(outputs === 42'd0, "outputs while por_n is held low at power-up");
+        ph_cath = 1'b1;
+        #3000 ph_anod = 1'b1;
+        #3000 ph_cath = 1'b0;
+        #3000 ph_anod = 1'b0;
+        check(outputs === 42'd0, "phase enables passed while por_n was low");
+        #1000 por_n = 1'b1;
+        #20000;
+        check(outputs === 42'd0, "outputs after release with en low");
+
+        // normal calibration to several targets and ranges
+        $display("case: calibration targets");
+        calibrate(32.5, 2'd1, 32);
+        code = 4'd15;
+        pulse(20000, 10000, 20000);
+        #10000;
+        power_down();
+        calibrate(17.5, 2'd0, 17);
+        code = 4'd6;
+        pulse(30000, 5000, 30000);
+        #10000;
+        power_down();
+        calibrate(45.5, 2'd2, 45);
+        code = 4'd11;
+        pulse(10000, 20000, 10000);
+        #10000;
+        power_down();
+        calibrate(1.5, 2'd1, 1);
+        power_down();
+        calibrate(62.5, 2'd1, 62);
+        power_down();
+
+        // an end-code result is rejected and the search runs again
+        $display("case: end codes");
+        for (int end_code = 0; end_code < 2; end_code++) begin
+            done_rises_before = done_rises;
+            target = end_code ? 63.5 : 0.5;
+            rng = 2'd1;
+            @(posedge clk);
+            #137 en = 1'b1;
+            `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
+            #(124000.0 + 500.0);
+            check(cal_on && !cal_done && trim == 6'b100000, "end code accepted");
+            target = 20.5;
+            `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a rejected search")
+            check(done_rise - bias_rise > 247999.0 && done_rise - bias_rise < 248001.0, "second search timing");
+            check(trim == 6'd20 && done_rises - done_rises_before == 1, "trim after a rejected search");
+            power_down();
+        end
+
+        // stuck comparator, with phases pulsed meanwhile
+        $display("case: stuck comparator");
+        for (int mode = STUCK_LOW; mode <= STUCK_HIGH; mode++) begin
+            comp_mode = mode;
+            done_rises_before = done_rises;
+            searches_before = searches;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            rng = 2'd2;
+            en = 1'b1;
+            train_on = 1'b1;
+            #400000;
+            train_on = 1'b0;
+            #70000;
+            check(done_rises == done_rises_before && !cal_done, "cal_done with a stuck comparator");
+            check(searches - searches_before == 4 && bias_on && cal_on, "searches with a stuck comparator");
+            expect_phases(cath_before, anod_before, 0, 0, "stuck comparator");
+            power_down();
+        end
+        comp_mode = NORMAL;
+
+        // range 3 keeps the channel idle
+        $display("case: range 3");
+        rng = 2'd3;
+        en = 1'b1;
+        #200000;
+        check(!bias_on && !cal_done && !cal_on && sel_a == 0, "range 3 not idle");
+        en = 1'b0;
+        #5000;
+        calibrate(30.5, 2'd2, 30);
+        rng = 2'd3;
+        #10000;
+        check(cal_done && sel_c == sel_a, "range change after calibration must wait for the next enable");
+        power_down();
+        en = 1'b1;
+        #20000;
+        check(!bias_on, "range 3 started a calibration");
+        rng = 2'd2;
+        `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done when range 3 is left")
+        power_down();
+
+        // pulse train running while en rises, en swept across the pulse period
+        $display("case: en rising into a pulse train");
+        for (int step = 0; step < 16; step++) begin
+            power_on_reset();
+            target = 27.5;
+            rng = 2'd1;
+            code = 4'd13;
+            range_expected = 2'd1;
+            trim_expected = 6'd27;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            train_on = 1'b1;
+            #(1000 + step * 3751);
+            en = 1'b1;
+            `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done under a pulse train")
+            #180000;
+            train_on = 1'b0;
+            #70000;
+            check(cath_phases - cath_before >= 2 && cath_phases - cath_before == anod_phases - anod_before
+                  && !owed_model, $sformatf("pulse train, en at step %0d: phases unbalanced", step));
+            power_down();
+        end
+
+        // en falling inside a cathodic phase, in the gap, and just before a phase
+        $display("case: en falling");
+        for (int where = 0; where < 3; where++) begin
+            calibrate(40.5, 2'd1, 40);
+            code = 4'd9;
+            #7000;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            bias_falls_before = bias_falls;
+            if (where == 2) begin
+                #100 en = 1'b0;
+                #400;
+                pulse(20000, 10000, 20000);
+                expect_phases(cath_before, anod_before, 0, 0, "en fell 400 ns before the phase");
+            end else begin
+                ph_cath = 1'b1;
+                if (where == 0) begin #10000 en = 1'b0; code = 4'd2; #10000; end
+                else #20000;
+                ph_cath = 1'b0;
+                if (where == 1) begin #3000 en = 1'b0; code = 4'd2; #7000; end
+                else #10000;
+                check(bias_on && cal_done && f_on && m_on, "channel did not hold for the owed phase");
+                ph_anod = 1'b1;
+                #20000;
+                ph_anod = 1'b0;
+                mark = $realtime;
+                expect_phases(cath_before, anod_before, 1, 1, "en falling during a pulse");
+                check(bias_falls == bias_falls_before, "bias fell before the owed phase ended");
+                `WAIT_FOR(bias_on, 1'b0, 10000.0, "power-down after the owed phase")
+                check(!cal_done && bias_fall > mark, "power-down after the owed phase");
+                cath_before = cath_phases;
+                pulse(20000, 10000, 20000);
+                expect_phases(cath_before, anod_before + 1, 0, 0, "pulse after en fell");
+            end
+            power_down();
+        end
+
+        // en falling then rising again while a phase is owed: recalibration waits
+        $display("case: en falling and rising while owed");
+        for (int where = 0; where < 2; where++) begin
+            calibrate(40.5, 2'd1, 40);
+            code = 4'd9;
+            #7000;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            bias_falls_before = bias_falls;
+            ph_cath = 1'b1;
+            #20000 ph_cath = 1'b0;
+            #2000 en = 1'b0;
+            rng = 2'd2;
+            target = 22.5;
+            code = 4'd3;
+            if (where == 0) begin
+                #6000 en = 1'b1;
+                #4000 ph_anod = 1'b1;
+                #20000 ph_anod = 1'b0;
+            end else begin
+                #10000 ph_anod = 1'b1;
+                #8000 en = 1'b1;
+                #12000 ph_anod = 1'b0;
+            end
+            mark = $realtime;
+            expect_phases(cath_before, anod_before, 1, 1, "en low and high again while owed");
+            check(cal_rise < mark - 30000.0, "calibration started while a phase was owed");
+            `WAIT_FOR(cal_on, 1'b1, 10000.0, "deferred recalibration")
+            check(cal_rise > mark && bias_falls == bias_falls_before, "deferred recalibration start");
+            `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a deferred recalibration")
+            check(trim == 6'd22 && sel_c == sel_a && sel_a != 0, "trim or range after a deferred recalibration");
+            range_expected = 2'd2;
+            trim_expected = 6'd22;
+            #3000;
+            pulse(15000, 5000, 15000);
+            expect_phases(cath_before, anod_before, 2, 2, "pulse after the deferred recalibration");
+            power_down();
+        end
+
+        // code changed inside a pulse
+        $display("case: code changed inside a pulse");
+        calibrate(36.5, 2'd1, 36);
+        code = 4'd12;
+        #5000;
+        cath_before = cath_phases;
+        anod_before = anod_phases;
+        ph_cath = 1'b1;
+        #5000 code = 4'd3;
+        #15000 ph_cath = 1'b0;
+        #5000 code = 4'd5;
+        #5000 ph_anod = 1'b1;
+        #5000 code = 4'd7;
+        #15000 ph_anod = 1'b0;
+        check(sel_a == 4'd12, "latched code lost after the pulse");
+        #5000;
+        pulse(20000, 10000, 20000);
+        check(sel_a == 4'd7 && sel_b == 4'd7 && sel_c == 4'd0, "next pulse did not take the new code");
+        expect_phases(cath_before, anod_before, 2, 2, "code changed inside a pulse");
+        power_down();
+
+        // clk stopped while a phase is owed
+        $display("case: clock stopped");
+        for (int where = 0; where < 2; where++) begin
+            calibrate(12.5, 2'd0, 12);
+            code = 4'd10;
+            #5000;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            ph_cath = 1'b1;
+            if (where == 0) begin
+                #5000 clock_run = 1'b0;
+                #15000 ph_cath = 1'b0;
+            end else begin
+                #20000 ph_cath = 1'b0;
+                #3000 clock_run = 1'b0;
+            end
+            #1000 en = 1'b0;
+            #6000 ph_anod = 1'b1;
+            #20000 ph_anod = 1'b0;
+            expect_phases(cath_before, anod_before, 1, 1, "clock stopped while owed");
+            #5000;
+            pulse(20000, 10000, 20000);
+            expect_phases(cath_before, anod_before, 1, 1, "pulse with en low and the clock stopped");
+            check(bias_on, "bias dropped with the clock stopped");
+            clock_run = 1'b1;
+            `WAIT_FOR(bias_on, 1'b0, 10000.0, "power-down once the clock runs")
+            #5000;
+        end
+
+        // both enables high
+        $display("case: both enables high");
+        calibrate(50.5, 2'd2, 50);
+        code = 4'd5;
+        #5000;
+        strict = 1'b0;
+        cath_before = cath_phases;
+        anod_before = anod_phases;
+        ph_anod = 1'b1;
+        #5000 ph_cath = 1'b1;
+        #5000 ph_anod = 1'b0;
+        #10000 ph_cath = 1'b0;
+        #5000;
+        expect_phases(cath_before, anod_before, 0, 0, "cathodic enable rising under the anodic one");
+        check(!f_on && !m_on, "pulse opened under the anodic enable");
+        ph_anod = 1'b1;
+        #20000 ph_anod = 1'b0;
+        expect_phases(cath_before, anod_before, 0, 0, "lone anodic phase");
+        ph_cath = 1'b1;
+        #10000 ph_anod = 1'b1;
+        #1 check(!s_cath && !anod, "current with both enables high");
+        #9999 ph_cath = 1'b0;
+        #1 check(!anod, "anodic phase passed on an enable that rose before it was owed");
+        #9999 ph_anod = 1'b0;
+        #1;
+        expect_phases(cath_before, anod_before, 1, 0, "enables overlapping");
+        check(f_on && m_on, "pulse closed without its anodic phase");
+        #5000 ph_anod = 1'b1;
+        #5000 ph_cath = 1'b1;
+        #1 check(!s_cath && !anod, "current with both enables high in the anodic phase");
+        #4999 ph_cath = 1'b0;
+        #5000 ph_anod = 1'b0;
+        #1 check(!f_on && !m_on, "pulse not closed by its anodic phase");
+        #5000;
+        strict = 1'b1;
+        cath_before = cath_phases;
+        anod_before = anod_phases;
+        pulse(20000, 10000, 20000);
+        expect_phases(cath_before, anod_before, 1, 1, "pulse after overlapping enables");
+        power_down();
+
+        // por_n asserted while a phase is owed
+        $display("case: reset during a pulse");
+        calibrate(32.5, 2'd1, 32);
+        code = 4'd8;
+        #5000;
+        ph_cath = 1'b1;
+        #20000 ph_cath = 1'b0;
+        #3000 por_n = 1'b0;
+        #1;
+        check(outputs === 42'd0, "outputs not cleared by por_n during a pulse");
+        #2000 por_n = 1'b1;
+        owed_model = 1'b0;
+        cath_before = cath_phases;
+        anod_before = anod_phases;
+        #5000 ph_anod = 1'b1;
+        #20000 ph_anod = 1'b0;
+        expect_phases(cath_before, anod_before, 0, 0, "owed phase survived por_n");
+        `WAIT_FOR(cal_done, 1'b1, 200000.0, "calibration after a reset with en high")
+        power_down();
+
+        $display("bench complete");
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", $countones(unknown_seen));
+        $finish;
+    end
+
+endmodule
