@@ -216,10 +216,27 @@ module controller (
         end
     end
 
+    // PULSE STATE RESET
+    // The pulse state is reset through a clk-domain synchroniser that por_n clears
+    // asynchronously. Its first clocked 0 is an edge even when por_n has been low since
+    // time zero, which is how por_n arrives from a co-simulated power-on reset, so the
+    // pulse state never stays unknown. The release is two clk edges after por_n.
+    logic reset_meta, pulse_reset_n;
+
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
+            reset_meta    <= 1'b0;
+            pulse_reset_n <= 1'b0;
+        end else begin
+            reset_meta    <= 1'b1;
+            pulse_reset_n <= reset_meta;
+        end
+    end
+
     // PULSE STATE
     // The phase enables clock the pulse state, so a stopped clk never blocks an owed
     // phase. Each event flips its own toggle and the states are XORs of toggles, so
-    // every flop has one clock and only por_n as reset.
+    // every flop has one clock.
     logic       open_toggle;   // flips at a ph_cath rise that opens a pulse
     logic       owe_toggle;    // flips at the ph_cath fall that ends its cathodic phase
     logic       close_toggle;  // flips at the ph_anod fall that ends the owed phase
@@ -234,8 +251,8 @@ module controller (
     // Raw en, not en_sync, so a pulse never opens after en has fallen.
     assign open_now = armed && en && !pulse_open && !ph_anod;
 
-    always_ff @(posedge ph_cath or negedge por_n) begin
-        if (!por_n) begin
+    always_ff @(posedge ph_cath or negedge pulse_reset_n) begin
+        if (!pulse_reset_n) begin
             open_toggle <= 1'b0;
             code_q      <= 4'd0;
         end else if (open_now) begin
@@ -244,18 +261,18 @@ module controller (
         end
     end
 
-    always_ff @(negedge ph_cath or negedge por_n) begin
-        if (!por_n) owe_toggle <= 1'b0;
+    always_ff @(negedge ph_cath or negedge pulse_reset_n) begin
+        if (!pulse_reset_n) owe_toggle <= 1'b0;
         else if (pulse_open && !owed) owe_toggle <= !owe_toggle;
     end
 
-    always_ff @(posedge ph_anod or negedge por_n) begin
-        if (!por_n) anod_ok <= 1'b0;
+    always_ff @(posedge ph_anod or negedge pulse_reset_n) begin
+        if (!pulse_reset_n) anod_ok <= 1'b0;
         else anod_ok <= owed;
     end
 
-    always_ff @(negedge ph_anod or negedge por_n) begin
-        if (!por_n) close_toggle <= 1'b0;
+    always_ff @(negedge ph_anod or negedge pulse_reset_n) begin
+        if (!pulse_reset_n) close_toggle <= 1'b0;
         else if (anod_ok && owed) close_toggle <= !close_toggle;
     end
 

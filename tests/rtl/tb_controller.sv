@@ -7,7 +7,7 @@ module tb_controller;
 
     // STIMULUS
     logic       clk = 1'b0;
-    logic       por_n;  // left unknown until the first assertion, as at power-up
+    logic       por_n = 1'b0;  // low from time zero with no edge, as from the power-on reset
     logic       en = 1'b0;
     logic [3:0] code = 4'd0;
     logic [1:0] rng = 2'd1;
@@ -303,10 +303,9 @@ module tb_controller;
     realtime mark;
 
     initial begin
-        // power-up
-        #1 por_n = 1'b0;
-        #1 watch_unknown = 1'b1;
-        #5000;
+        // power-up: registers are unknown until the first clk edge under por_n
+        #2000 watch_unknown = 1'b1;
+        #3000;
         check(outputs === 42'd0, "outputs while por_n is held low at power-up");
         ph_cath = 1'b1;
         #3000 ph_anod = 1'b1;
