@@ -1,3 +1,5 @@
+* Written by scripts/controller_wrapper.py. Edit the script, not this file.
+
 .subckt controller_io VDD18 VSS CLK POR_N EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 PH_CATH
 + PH_ANOD COMP CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL_A3 SEL_A2 SEL_A1 SEL_A0
 + SEL_B3 SEL_B2 SEL_B1 SEL_B0 SEL_C3 SEL_C2 SEL_C1 SEL_C0 S_CATH S_CAL F_ON M_ON ANOD M_CAL

@@ -18,3 +18,10 @@ def test_committed_schematic_matches_its_list(tmp_path, path):
     for suffix in ("sch", "sym"):
         with open(os.path.join(ROOT, "xschem", f"{name}.{suffix}")) as committed:
             assert (tmp_path / f"{name}.{suffix}").read_text() == committed.read(), f"{name}.{suffix}"
+
+
+def test_committed_controller_wrapper_is_current(tmp_path):
+    target = tmp_path / "controller.spice"
+    subprocess.run([sys.executable, "scripts/controller_wrapper.py", str(target)], cwd=ROOT, check=True)
+    with open(os.path.join(ROOT, "spice", "controller.spice")) as committed:
+        assert target.read_text() == committed.read()

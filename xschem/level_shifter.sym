@@ -7,27 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
-L 4 -80 -20 -60 -20 {}
-L 4 -80 0 -60 0 {}
-L 4 -80 20 -60 20 {}
-L 4 -80 -30 -60 -30 {}
-L 4 60 -10 80 -10 {}
-L 4 60 10 80 10 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD dir=inout}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=VDD18 dir=inout}
-B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
-B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=in}
-B 5 77.5 -12.5 82.5 -7.5 {name=OUT dir=out}
-B 5 77.5 7.5 82.5 12.5 {name=OUT_B dir=out}
-T {VDD} -55 -35 0 0 0.15 0.15 {}
-T {VDD18} -55 -25 0 0 0.15 0.15 {}
-T {IN} -55 -5 0 0 0.15 0.15 {}
-T {VSS} -55 15 0 0 0.15 0.15 {}
-T {OUT} 55 -15 0 1 0.15 0.15 {}
-T {OUT_B} 55 5 0 1 0.15 0.15 {}
-T {@name} -60 -55 0 0 0.2 0.2 {}
-T {@symname} -60 45 0 0 0.2 0.2 {}
+B 4 -100 -20 100 120 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VDD dir=inout}
+T {VDD} 95 -6 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=VDD18 dir=inout}
+T {VDD18} 95 14 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=VSS dir=inout}
+T {VSS} 95 34 0 1 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=IN dir=in}
+T {IN} -95 -6 0 0 0.2 0.2 {}
+L 4 100 60 120 60 {}
+B 5 117.5 57.5 122.5 62.5 {name=OUT dir=out}
+T {OUT} 95 54 0 1 0.2 0.2 {}
+L 4 100 80 120 80 {}
+B 5 117.5 77.5 122.5 82.5 {name=OUT_B dir=out}
+T {OUT_B} 95 74 0 1 0.2 0.2 {}
+T {@symname} -100 -40 0 0 0.25 0.25 {}
+T {@name} 40 -40 0 0 0.2 0.2 {}

@@ -7,18 +7,15 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -50 -30 50 -30 {}
-L 4 50 -30 50 30 {}
-L 4 50 30 -50 30 {}
-L 4 -50 30 -50 -30 {}
-L 4 -70 -10 -50 -10 {}
-L 4 -70 10 -50 10 {}
-L 4 50 0 70 0 {}
-B 5 -72.5 -12.5 -67.5 -7.5 {name=VDD18 dir=inout}
-B 5 -72.5 7.5 -67.5 12.5 {name=VSS dir=inout}
-B 5 67.5 -2.5 72.5 2.5 {name=POR_N dir=out}
-T {VDD18} -45 -15 0 0 0.15 0.15 {}
-T {VSS} -45 5 0 0 0.15 0.15 {}
-T {POR_N} 45 -5 0 1 0.15 0.15 {}
-T {@name} -50 -45 0 0 0.2 0.2 {}
-T {@symname} -50 35 0 0 0.2 0.2 {}
+B 4 -100 -20 100 60 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VDD18 dir=inout}
+T {VDD18} 95 -6 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=VSS dir=inout}
+T {VSS} 95 14 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=POR_N dir=out}
+T {POR_N} 95 34 0 1 0.2 0.2 {}
+T {@symname} -100 -40 0 0 0.25 0.25 {}
+T {@name} 40 -40 0 0 0.2 0.2 {}
