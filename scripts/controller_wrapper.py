@@ -18,8 +18,14 @@ def wrap(first, words, last=""):
     L.append(line + last)
 wrap(".subckt controller_io", ["VDD18", "VSS"] + ins + outs)
 L += ["", "* INPUT BUFFERS"]
+L += ["* The clock goes to its bridge without a buffer cell. Each of a run's 1,800 clock edges",
+      "* through a transistor buffer costs about 30 time points of the whole channel."]
 for n in ins:
-    L.append("xin_%s %s VSS VSS VDD18 VDD18 %s_buf sky130_fd_sc_hd__buf_1" % (n.lower(), n, n.lower()))
+    if n == "CLK":
+        L.append("Rin_clk CLK clk_buf 10")
+        L.append("CW_clk_in clk_buf VSS 5f")
+    else:
+        L.append("xin_%s %s VSS VSS VDD18 VDD18 %s_buf sky130_fd_sc_hd__buf_1" % (n.lower(), n, n.lower()))
 L += ["", "* BRIDGES AND CONTROLLER",
       "* One threshold at mid-supply, so a slow edge never reaches Icarus as x (0-x-1 would be",
       "* two clock edges).",

@@ -6,7 +6,10 @@
 + HALF INT_RST BIAS_ON CAL_ON
 
 * INPUT BUFFERS
-xin_clk CLK VSS VSS VDD18 VDD18 clk_buf sky130_fd_sc_hd__buf_1
+* The clock goes to its bridge without a buffer cell. Each of a run's 1,800 clock edges
+* through a transistor buffer costs about 30 time points of the whole channel.
+Rin_clk CLK clk_buf 10
+CW_clk_in clk_buf VSS 5f
 xin_por_n POR_N VSS VSS VDD18 VDD18 por_n_buf sky130_fd_sc_hd__buf_1
 xin_en EN VSS VSS VDD18 VDD18 en_buf sky130_fd_sc_hd__buf_1
 xin_code3 CODE3 VSS VSS VDD18 VDD18 code3_buf sky130_fd_sc_hd__buf_1
