@@ -30,7 +30,7 @@ Vrange0 RANGE0S 0 PWL(0 0 5u {vlogic})
 Rrange0 RANGE0S RANGE0 1k
 
 * Codes 15, 8, 4 are set in the gap before each pulse.
-Vcode3 CODE3S 0 PWL(0 0 5u {vlogic})
+Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 650u {vlogic} {650u+tr} 0)
 Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 400u {vlogic} {400u+tr} 0 650u 0 {650u+tr} {vlogic})
 Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 400u {vlogic} {400u+tr} 0)
 Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 400u {vlogic} {400u+tr} 0)
