@@ -6,20 +6,20 @@
 .param tr=10n
 
 * SUPPLY SEQUENCES
-* 0 us: VDD18 first, VDD 100 us later, then EN. 400 us: VDD first, VDD18 100 us later,
-* then EN. 800 us: VDD18, then EN, and VDD only 100 us after EN.
-Vvdd VDD 0 PWL(0 0 110u 0 120u {vdd} 320u {vdd} 330u 0
-+ 400u 0 410u {vdd} 720u {vdd} 730u 0
-+ 920u 0 930u {vdd})
-Vvdds VDDS 0 PWL(0 0 110u 0 120u {vdd} 320u {vdd} 330u 0
-+ 400u 0 410u {vdd} 720u {vdd} 730u 0
-+ 920u 0 930u {vdd})
-Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 320u {vlogic} 330u 0
-+ 510u 0 520u {vlogic} 720u {vlogic} 730u 0
-+ 800u 0 810u {vlogic})
-Ven ENS 0 PWL(0 0 130u 0 {130u+tr} {vlogic} 300u {vlogic} {300u+tr} 0
-+ 530u 0 {530u+tr} {vlogic} 700u {vlogic} {700u+tr} 0
-+ 820u 0 {820u+tr} {vlogic} 1150u {vlogic} {1150u+tr} 0)
+* 0 us: VDD18 first, VDD 50 us later, then EN. 280 us: VDD first, VDD18 50 us later,
+* then EN. 560 us: VDD18, then EN, and VDD only 50 us after EN, in the middle of a search.
+Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 250u {vdd} 260u 0
++ 280u 0 290u {vdd} 530u {vdd} 540u 0
++ 630u 0 640u {vdd})
+Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 250u {vdd} 260u 0
++ 280u 0 290u {vdd} 530u {vdd} 540u 0
++ 630u 0 640u {vdd})
+Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 250u {vlogic} 260u 0
++ 340u 0 350u {vlogic} 530u {vlogic} 540u 0
++ 560u 0 570u {vlogic})
+Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 240u {vlogic} {240u+tr} 0
++ 360u 0 {360u+tr} {vlogic} 520u {vlogic} {520u+tr} 0
++ 580u 0 {580u+tr} {vlogic})
 Ren ENS EN 1k
 
 * Bench bias source and reference electrode follow VDD.
@@ -64,8 +64,8 @@ xchan VDD VDDS VDD18 0 IBIAS VREF ELEC CLK EN CODE3 CODE2 CODE1 CODE0 RANGE1 RAN
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vdd18) v(en) v(cal_done) i(velec)
-tran 20n 1160u 0 0.5u
-wrdata startup.txt v(vdd) v(vdd18) v(en) v(cal_done) i(velec)
+save v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 20n 920u 0 0.5u
+wrdata startup.txt v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

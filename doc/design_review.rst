@@ -108,3 +108,12 @@ run that covers it, or the pending row that stands for it while the part is not 
      - A configuration of kind analog for the drawn core runs the pulse and headroom
        benches with its extracted netlist under the same limits.
      - pending until the core is drawn (signoff/pending, core_layout)
+   * - S5
+     - EN high and VDD rising in the middle of a search. Early decisions read a dead
+       comparator and clear their bits, late ones are right, and the result is no end
+       code, so it is accepted at about 6 % imbalance.
+     - unsafe for tissue
+     - Every result is verified by two more trials (TRIM and TRIM + 1 must bracket the
+       balance) before CAL_DONE rises. Calibration takes 160 cycles.
+     - logic bench case (comparator alive in mid-search); startup bench
+       (trim_spread_lsb)

@@ -32,6 +32,7 @@ module controller (
     localparam logic [2:0] TRIAL  = 3'd2;  // one trim bit: reset, integrate, synchronise
     localparam logic [2:0] ARMED  = 3'd3;
     localparam logic [2:0] DRAIN  = 3'd4;  // enable gone, an owed phase may still pass
+    localparam logic [2:0] VERIFY = 3'd5;  // result and result + 1 must bracket the balance
 
     localparam logic [4:0] SETTLE_LAST = 5'd15;
     localparam logic [4:0] RESET_LAST  = 5'd3;
@@ -71,6 +72,7 @@ module controller (
     logic       bias_next, cal_on_next, cal_switch, cal_switch_next;
     logic       int_rst_next, half_next, cal_done_next;
     logic       armed, armed_next;  // clock-domain permission to open a pulse
+    logic       upper, upper_next;  // verifying result + 1
     logic       start_ok;
     logic [5:0] result;
 
@@ -94,6 +96,7 @@ module controller (
         half_next       = half;
         cal_done_next   = cal_done;
         armed_next      = armed;
+        upper_next      = upper;
 
         case (state)
             IDLE: begin
@@ -128,8 +131,32 @@ module controller (
                     // An end code means the loop did not work, so the search runs again.
                     state_next = start_ok ? SETTLE : IDLE;
                 end else begin
+                    state_next   = VERIFY;
+                    trim_next    = result;
+                    count_next   = 5'd0;
+                    int_rst_next = 1'b1;
+                    upper_next   = 1'b0;
+                end
+            end
+
+            // A supply that came up during the search leaves early decisions wrong without
+            // an end code, so the result is checked from both sides before it is used.
+            VERIFY: begin
+                if (!en_sync) begin
+                    state_next = IDLE;
+                end else if (count != TRIAL_LAST) begin
+                    count_next = count + 5'd1;
+                    if (count == RESET_LAST) int_rst_next = 1'b0;
+                end else if (comp_sync == upper) begin
+                    state_next = start_ok ? SETTLE : IDLE;
+                end else if (!upper) begin
+                    trim_next    = trim + 6'd1;
+                    count_next   = 5'd0;
+                    int_rst_next = 1'b1;
+                    upper_next   = 1'b1;
+                end else begin
                     state_next      = ARMED;
-                    trim_next       = result;
+                    trim_next       = trim - 6'd1;
                     cal_on_next     = 1'b0;
                     cal_switch_next = 1'b0;
                     int_rst_next    = 1'b0;
@@ -200,6 +227,7 @@ module controller (
             half       <= 1'b0;
             cal_done   <= 1'b0;
             armed      <= 1'b0;
+            upper      <= 1'b0;
         end else begin
             state      <= state_next;
             count      <= count_next;
@@ -213,6 +241,7 @@ module controller (
             half       <= half_next;
             cal_done   <= cal_done_next;
             armed      <= armed_next;
+            upper      <= upper_next;
         end
     end
 

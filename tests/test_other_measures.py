@@ -122,24 +122,32 @@ def test_leakage_without_armed_state_fails(tmp_path):
 
 # STARTUP
 
-def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(260, 660, 1071), hold_na=0.0):
-    time = np.linspace(0, 1160 * US, 116001)
-    vdd = pwl(time, [(0, 0), (110, 0), (120, 5), (320, 5), (330, 0), (400, 0), (410, 5), (720, 5),
-                     (730, 0), (920, 0), (930, 5), (1160, 5)])
-    logic = pwl(time, [(0, 0), (10, 1.8), (320, 1.8), (330, 0), (510, 0), (520, 1.8), (720, 1.8),
-                       (730, 0), (800, 0), (810, 1.8), (1160, 1.8)])
-    en = pwl(time, [(0, 0), (130, 0), (130.01, 1.8), (300, 1.8), (300.01, 0), (530, 0), (530.01, 1.8),
-                    (700, 1.8), (700.01, 0), (820, 0), (820.01, 1.8), (1160, 1.8)])
+def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(210, 490, 770), hold_na=0.0,
+                   trims=(33, 33, 33)):
+    time = np.linspace(0, 920 * US, 92001)
+    vdd = pwl(time, [(0, 0), (60, 0), (70, 5), (250, 5), (260, 0), (280, 0), (290, 5), (530, 5),
+                     (540, 0), (630, 0), (640, 5), (920, 5)])
+    logic = pwl(time, [(0, 0), (10, 1.8), (250, 1.8), (260, 0), (340, 0), (350, 1.8), (530, 1.8),
+                       (540, 0), (560, 0), (570, 1.8), (920, 1.8)])
+    en = pwl(time, [(0, 0), (80, 0), (80.01, 1.8), (240, 1.8), (240.01, 0), (360, 0), (360.01, 1.8),
+                    (520, 1.8), (520.01, 0), (580, 0), (580.01, 1.8), (920, 1.8)])
     done = np.zeros_like(time)
     current = np.zeros_like(time)
-    windows = [(120, 300), (520, 700), (930, 1150)]
-    holds = [(90, 110), (490, 510), (900, 920)]
-    for (start, stop), finish, stray, (h0, h1) in zip(windows, done_us, stray_na, holds):
-        done[(time > finish * US) & (time < stop * US)] = 1.8
+    bits = {bit: np.zeros_like(time) for bit in range(6)}
+    windows = [(70, 240), (350, 520), (640, 920)]
+    holds = [(40, 60), (320, 340), (610, 630)]
+    for (start, stop), finish, stray, (h0, h1), trim in zip(windows, done_us, stray_na, holds, trims):
+        inside = (time > finish * US) & (time < stop * US)
+        done[inside] = 1.8
+        for bit in range(6):
+            bits[bit][inside] = 1.8 * (trim >> bit & 1)
         current[(time > start * US) & (time < finish * US)] = stray * 1e-9
         current[(time > h0 * US) & (time < h1 * US)] = hold_na * 1e-9
-    return write(tmp_path / "startup.txt", {"time": time, "v(vdd)": vdd, "v(vdd18)": logic, "v(en)": en,
-                                            "v(cal_done)": done, "i(velec)": current})
+    columns = {"time": time, "v(vdd)": vdd, "v(vdd18)": logic, "v(en)": en, "v(cal_done)": done,
+               "i(velec)": current}
+    for bit in range(6):
+        columns[f"v(trim{bit})"] = bits[bit]
+    return write(tmp_path / "startup.txt", columns)
 
 
 def test_startup_known_charge(tmp_path):
@@ -166,6 +174,14 @@ def test_startup_one_supply_current(tmp_path):
 
 
 def test_calibration_before_vdd_fails(tmp_path):
-    path = startup_record(tmp_path, done_us=(260, 660, 900))
+    path = startup_record(tmp_path, done_us=(210, 490, 620))
     with pytest.raises(MeasureError):
         startup.measure(read_table(path, startup.COLUMNS))
+
+
+@pytest.mark.parametrize("trims", [(33, 33, 36), (36, 33, 33)])
+def test_startup_trim_spread(tmp_path, trims):
+    path = startup_record(tmp_path, trims=trims)
+    figures = startup.measure(read_table(path, startup.COLUMNS))
+    assert figures["trim_spread_lsb"] == 3
+    assert figures["trim_vdd_first"] == trims[1]

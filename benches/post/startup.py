@@ -2,9 +2,10 @@
 
 import numpy as np
 
-from waveform import MeasureError, crossings, integral, mean, run, table_in_run
+from waveform import MeasureError, crossings, integral, mean, run, table_in_run, value_at
 
-COLUMNS = ["time", "v(vdd)", "v(vdd18)", "v(en)", "v(cal_done)", "i(velec)"]
+TRIM = ["v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+COLUMNS = ["time", "v(vdd)", "v(vdd18)", "v(en)", "v(cal_done)", "i(velec)"] + TRIM
 SETTLED = 0.95           # share of the final supply that counts as settled
 STARTED = 0.05           # share that counts as the start of a ramp
 HOLD_US = 10.0           # one supply alone: current averaged over this long
@@ -14,6 +15,14 @@ GUARD_US = 1.0           # and ending this long before the second ramp
 def rises(table, name, share):
     signal = table[name]
     return crossings(table["time"], signal, share * np.max(signal), True)
+
+
+def trim_at(table, when):
+    code = 0
+    for name in TRIM:
+        high = value_at(table["time"], table[name], when) > 0.5 * value_at(table["time"], table["v(vdd18)"], when)
+        code = 2 * code + int(high)
+    return code
 
 
 def measure(table):
@@ -27,7 +36,7 @@ def measure(table):
         raise MeasureError("supply ramps do not pair up into power-up cases")
 
     figures = {}
-    strays, ramps, holds = [], [], []
+    strays, ramps, holds, trims = [], [], [], []
     for case in range(len(vdd_up)):
         start = min(vdd_start[case], logic_start[case])
         settled = max(vdd_up[case], logic_up[case])
@@ -49,6 +58,8 @@ def measure(table):
         figures[f"stray_{label}_pc"] = stray
         figures[f"ramp_{label}_pc"] = ramp
         figures[f"one_supply_{label}_na"] = hold
+        trims.append(trim_at(table, done[0] + 1e-6))
+        figures[f"trim_{label}"] = trims[-1]
         strays.append(stray)
         ramps.append(ramp)
         holds.append(hold)
@@ -56,6 +67,7 @@ def measure(table):
     figures["stray_charge_pc"] = max(strays)
     figures["ramp_charge_pc"] = max(ramps)
     figures["one_supply_leak_na"] = max(holds)
+    figures["trim_spread_lsb"] = max(trims) - min(trims)
     return figures
 
 

@@ -232,7 +232,7 @@ module tb_controller;
     endtask
 
     // en rises 137 ns after a clock edge; calibration must start on the third edge and end
-    // 124 cycles later
+    // 160 cycles later (16 settling, 6 decisions and 2 verifying trials of 18)
     task automatic calibrate(input real target_value, input logic [1:0] range_value, input int trim_value);
         realtime en_rise;
         target = target_value;
@@ -249,7 +249,7 @@ module tb_controller;
         check(sel_a == 4'hF && sel_b == ((range_value != 0) ? 4'hF : 4'h0) && sel_c == ((range_value == 2) ? 4'hF : 4'h0),
               "calibration code is not 15 of the range");
         `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done")
-        check(done_rise - bias_rise > 123999.0 && done_rise - bias_rise < 124001.0,
+        check(done_rise - bias_rise > 159999.0 && done_rise - bias_rise < 160001.0,
               $sformatf("search took %0.0f ns", done_rise - bias_rise));
         check(trim == trim_value[5:0], $sformatf("trim %0d, expected %0d", trim, trim_value));
         check(half && bias_on && !cal_on && !s_cal && !m_cal && !f_on && !m_on && !int_rst,
@@ -351,10 +351,28 @@ module tb_controller;
             check(cal_on && !cal_done && trim == 6'b100000, "end code accepted");
             target = 20.5;
             `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a rejected search")
-            check(done_rise - bias_rise > 247999.0 && done_rise - bias_rise < 248001.0, "second search timing");
+            check(done_rise - bias_rise > 283999.0 && done_rise - bias_rise < 284001.0, "second search timing");
             check(trim == 6'd20 && done_rises - done_rises_before == 1, "trim after a rejected search");
             power_down();
         end
+
+        // comparator dead for the first half of a search, as with VDD rising late: the
+        // result is no end code, so only the verifying trials can reject it
+        $display("case: comparator alive in mid-search");
+        done_rises_before = done_rises;
+        target = 33.5;
+        rng = 2'd1;
+        comp_mode = STUCK_LOW;
+        @(posedge clk);
+        #137 en = 1'b1;
+        `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
+        #70000 comp_mode = NORMAL;
+        #(160000.0 - 70000.0 + 500.0);
+        check(cal_on && !cal_done, "a search with dead early decisions was accepted");
+        `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a rejected verification")
+        check(done_rise - bias_rise > 319999.0 && done_rise - bias_rise < 320001.0, "timing after a rejected verification");
+        check(trim == 6'd33 && done_rises - done_rises_before == 1, "trim after a rejected verification");
+        power_down();
 
         // stuck comparator, with phases pulsed meanwhile
         $display("case: stuck comparator");
