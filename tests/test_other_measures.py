@@ -52,9 +52,14 @@ def test_one_wide_step_is_found():
     assert 0.25 < value < 0.35
 
 
+def dnl_table(sink, source):
+    codes = np.arange(16, dtype=float)
+    return {"code": codes, "isink": sink, "code_again": codes, "isource": source}
+
+
 @pytest.mark.parametrize("bad_phase", ["isink", "isource"])
 def test_dnl_takes_worse_phase(bad_phase):
-    table = {"isink": ramp(), "isource": ramp()}
+    table = dnl_table(ramp(), ramp())
     table[bad_phase] = ramp().copy()
     table[bad_phase][4:] += 0.2 * LSB
     figures = dnl.measure(table)
@@ -72,11 +77,28 @@ def test_wrong_code_count_is_refused():
         dnl.dnl(ramp()[:15])
 
 
+def test_dnl_table_as_written_by_wrdata(tmp_path):
+    path = tmp_path / "dnl.txt"
+    rows = [f" {code:.10e}  {sink:.10e}  {code:.10e}  {sink * 1.001:.10e} " for code, sink in enumerate(ramp())]
+    path.write_text("\n".join(rows) + "\n")
+    figures = dnl.measure(read_table(str(path), dnl.COLUMNS, columns=dnl.COLUMNS))
+    assert figures["lsb_sink_ua"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["lsb_source_ua"] == pytest.approx(8.008, rel=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_dnl_table_garbled_fails(tmp_path):
     path = tmp_path / "dnl.txt"
-    path.write_text("isink isource\n1e-6 1e-6\n2e-6 nope\n3e-6 3e-6\n")
+    path.write_text("0 1e-6 0 1e-6\n1 2e-6 1 nope\n2 3e-6 2 3e-6\n")
     with pytest.raises(MeasureError):
-        read_table(str(path), ["isink", "isource"])
+        read_table(str(path), dnl.COLUMNS, columns=dnl.COLUMNS)
+
+
+def test_dnl_table_with_missing_codes_fails():
+    table = dnl_table(ramp(), ramp())
+    table["code"] = np.arange(1, 17, dtype=float)
+    with pytest.raises(MeasureError):
+        dnl.measure(table)
 
 
 # LEAKAGE

@@ -18,7 +18,13 @@ def dnl(currents):
     return float(np.max(np.abs(np.diff(currents) / lsb - 1))), lsb
 
 
+COLUMNS = ["code", "isink", "code_again", "isource"]     # wrdata pairs each vector with its index
+
+
 def measure(table):
+    for name in ("code", "code_again"):
+        if not np.array_equal(table[name], np.arange(CODES)):
+            raise MeasureError(f"column {name} is not the codes 0 to {CODES - 1}")
     sink, sink_lsb = dnl(table["isink"])
     source, source_lsb = dnl(table["isource"])
     return {
@@ -31,4 +37,4 @@ def measure(table):
 
 
 if __name__ == "__main__":
-    run(lambda: measure(table_in_run("dnl.txt", ["isink", "isource"])))
+    run(lambda: measure(table_in_run("dnl.txt", COLUMNS, columns=COLUMNS)))

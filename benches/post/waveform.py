@@ -13,12 +13,14 @@ class MeasureError(Exception):
 
 # TABLE READING
 
-def read_table(path, required=()):
-    """Read a wrdata table written with wr_vecnames and wr_singlescale."""
+def read_table(path, required=(), columns=None):
+    """Read a wrdata table: with a header line (wr_vecnames), or headerless with the given column names."""
     if not os.path.isfile(path):
         raise MeasureError(f"no table {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
+    if columns is not None:
+        lines = [list(columns)] + lines
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
 
@@ -43,9 +45,9 @@ def read_table(path, required=()):
     return table
 
 
-def table_in_run(name, required=()):
+def table_in_run(name, required=(), columns=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    return read_table(os.path.join(folder, name), required)
+    return read_table(os.path.join(folder, name), required, columns)
 
 
 # TIME-DOMAIN OPERATIONS
