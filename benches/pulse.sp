@@ -30,22 +30,22 @@ Vrange0 RANGE0S 0 PWL(0 0 5u {vlogic})
 Rrange0 RANGE0S RANGE0 1k
 
 * Codes 15, 8, 4 are set in the gap before each pulse.
-Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 650u {vlogic} {650u+tr} 0)
-Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 400u {vlogic} {400u+tr} 0 650u 0 {650u+tr} {vlogic})
-Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 400u {vlogic} {400u+tr} 0)
-Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 400u {vlogic} {400u+tr} 0)
+Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 680u {vlogic} {680u+tr} 0)
+Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 430u {vlogic} {430u+tr} 0 680u 0 {680u+tr} {vlogic})
+Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 430u {vlogic} {430u+tr} 0)
+Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 430u {vlogic} {430u+tr} 0)
 Rcode3 CODE3S CODE3 1k
 Rcode2 CODE2S CODE2 1k
 Rcode1 CODE1S CODE1 1k
 Rcode0 CODE0S CODE0 1k
 
 * Phases of 100 us, 20 us interphase gap.
-Vcath CATHS 0 PWL(0 0 170u 0 {170u+tr} {vlogic} 270u {vlogic} {270u+tr} 0
-+ 420u 0 {420u+tr} {vlogic} 520u {vlogic} {520u+tr} 0
-+ 670u 0 {670u+tr} {vlogic} 770u {vlogic} {770u+tr} 0)
-Vanod ANODS 0 PWL(0 0 290u 0 {290u+tr} {vlogic} 390u {vlogic} {390u+tr} 0
-+ 540u 0 {540u+tr} {vlogic} 640u {vlogic} {640u+tr} 0
-+ 790u 0 {790u+tr} {vlogic} 890u {vlogic} {890u+tr} 0)
+Vcath CATHS 0 PWL(0 0 200u 0 {200u+tr} {vlogic} 300u {vlogic} {300u+tr} 0
++ 450u 0 {450u+tr} {vlogic} 550u {vlogic} {550u+tr} 0
++ 700u 0 {700u+tr} {vlogic} 800u {vlogic} {800u+tr} 0)
+Vanod ANODS 0 PWL(0 0 320u 0 {320u+tr} {vlogic} 420u {vlogic} {420u+tr} 0
++ 570u 0 {570u+tr} {vlogic} 670u {vlogic} {670u+tr} 0
++ 820u 0 {820u+tr} {vlogic} 920u {vlogic} {920u+tr} 0)
 Rcath CATHS PH_CATH 1k
 Ranod ANODS PH_ANOD 1k
 
@@ -66,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(code3) v(code2) v(code1) v(code0) v(range1) v(range0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(velec) i(vvdd) i(vvdd18) v(xchan.intout) v(xchan.caln) v(xchan.vgn) v(elec)
-tran 20n 905u 0 0.5u
+tran 20n 935u 0 0.5u
 wrdata pulse.txt v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(code3) v(code2) v(code1) v(code0) v(range1) v(range0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(velec) i(vvdd) i(vvdd18) v(xchan.intout) v(xchan.caln) v(xchan.vgn) v(elec)
 .endc
 .end
