@@ -16,3 +16,77 @@ with two more trials, TRIM (sink must read stronger) and TRIM + 1 (source must r
 stronger), and repeats the search if either fails. Calibration takes 160 cycles instead
 of 124. The logic bench case "comparator alive in mid-search" fails on the earlier
 controller and passes now, and the startup bench reports the trim of each power-up case.
+
+Bias outputs high at the fast corner
+------------------------------------
+
+At ff the 5 V PMOS model carries an impact-ionisation body current (9 % of the drain
+current at 2.5 V across the device, 44 % at 5 V). With the cascodes' bodies at VDD that
+current added to IREF, which read 4.5 to 5.0 uA instead of 4 uA. Each PMOS cascode now
+sits in its own well with the body tied to its source, and IREF reads 4.009 to 4.015 uA
+over the three corners (standalone bias decks).
+
+Bias ratios off with wide mirror devices
+----------------------------------------
+
+Mirror outputs drawn as one wide device against a narrow unit reference gave ratio errors
+of 6 to 13 %, from the kit's width-dependent threshold terms, and nf > 1 on the 5 V
+devices stopped the model ("Pclm not positive"). Every ratio in the bias tree is now made
+of identical unit instances.
+
+Integrator drawing current while off
+------------------------------------
+
+With IB at zero the class-AB output stage's gates floated and the integrator drew 66 uA.
+An enable derived from IB now forces every gate to its rail, and the off current is
+50 pA (integrator bench setup, tt).
+
+Integrator slow out of saturation
+---------------------------------
+
+After a saturated integration the output stage's gate collapsed to 0 V, and recovering it
+through the compensation capacitor took 2.7 us of the 4 us reset. The first stage now has
+a 4 uA tail against 1 pF of Cc (4 V/us), and CALN settles to within 3.2 mV of VREF in the
+reset (integrator bench, tt).
+
+Calibration bias switches barely on
+-----------------------------------
+
+The PMOS series switches that gate IB_INT and IB_CMP dropped about 0.7 V and starved the
+integrator's mirror. They are NMOS switches gated by CAL_ON now.
+
+Comparator crowbar current near the trip point
+----------------------------------------------
+
+One mismatch sample drew 12.8 uA in the comparator's 1.8 V output gates near the trip
+point. The output gates now use long channels, and the worst sample draws 5.8 uA.
+
+Level-shifter input leakage at the fast corner
+----------------------------------------------
+
+The thin-oxide input inverter at minimum length leaked 25 nA from VDD18 at ff and 70 C.
+It is 0.5 um long now and leaks 1.1 nA.
+
+Power-on reset blind below 0.55 V
+---------------------------------
+
+The kit's pfet_01v8 threshold is about 0.95 V, so a dip detector built from it only fired
+when VDD18 fell below 0.55 V. The detector uses pfet_01v8_lvt now.
+
+Controller state unknown in co-simulation
+-----------------------------------------
+
+d_cosim never delivers a falling edge on a por_n that is low from time zero, so the
+flops with an asynchronous reset stayed unknown and the pulse state stalled the
+sequencer. The pulse-state flops are now also reset through a two-flop synchroniser that
+por_n clears, whose first clocked 0 is an edge. The logic bench starts por_n at 0 with
+no edge and flags the earlier behaviour.
+
+Whole-channel run too slow
+--------------------------
+
+The first whole-channel pulse run did not finish in 20 minutes. A profile of 60 us showed
+about 56 time points a microsecond, almost all around the clock edges, because each edge
+switched the CLK input buffer cell and the whole channel was re-solved through it. The
+clock now enters the controller's bridge through a 10 Ohm resistor with an estimated
+5 fF pin load, and the same 60 us take a quarter of the analysis time.
