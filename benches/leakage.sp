@@ -20,7 +20,7 @@ Rref VREFS VREF 100
 * Three levels with EN low, then three with the channel calibrated and armed.
 Vforce FORCE 0 PWL(0 0 5u {vmid} 10u {vmid} {10u+tr} {vlow} 30u {vlow} {30u+tr} {vmid}
 + 50u {vmid} {50u+tr} {vhigh} 70u {vhigh} {70u+tr} {vmid}
-+ 260u {vmid} {260u+tr} {vlow} 280u {vlow} {280u+tr} {vmid} 300u {vmid} {300u+tr} {vhigh})
++ 310u {vmid} {310u+tr} {vlow} 330u {vlow} {330u+tr} {vmid} 350u {vmid} {350u+tr} {vhigh})
 Velec FORCE ELEC 0
 
 * LOGIC INPUTS
@@ -57,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd18) v(en) v(cal_done) v(force) i(velec)
-tran 20n 320u 0 0.5u
+tran 20n 370u 0 0.5u
 wrdata leakage.txt v(vdd18) v(en) v(cal_done) v(force) i(velec)
 .endc
 .end

@@ -30,22 +30,22 @@ Vrange0 RANGE0S 0 PWL(0 0 5u {vlogic})
 Rrange0 RANGE0S RANGE0 1k
 
 * Codes 15, 8, 4 are set in the gap before each pulse.
-Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 680u {vlogic} {680u+tr} 0)
-Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 430u {vlogic} {430u+tr} 0 680u 0 {680u+tr} {vlogic})
-Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 430u {vlogic} {430u+tr} 0)
-Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 430u {vlogic} {430u+tr} 0)
+Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 730u {vlogic} {730u+tr} 0)
+Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 480u {vlogic} {480u+tr} 0 730u 0 {730u+tr} {vlogic})
+Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 480u {vlogic} {480u+tr} 0)
+Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 480u {vlogic} {480u+tr} 0)
 Rcode3 CODE3S CODE3 1k
 Rcode2 CODE2S CODE2 1k
 Rcode1 CODE1S CODE1 1k
 Rcode0 CODE0S CODE0 1k
 
 * Phases of 100 us, 20 us interphase gap.
-Vcath CATHS 0 PWL(0 0 200u 0 {200u+tr} {vlogic} 300u {vlogic} {300u+tr} 0
-+ 450u 0 {450u+tr} {vlogic} 550u {vlogic} {550u+tr} 0
-+ 700u 0 {700u+tr} {vlogic} 800u {vlogic} {800u+tr} 0)
-Vanod ANODS 0 PWL(0 0 320u 0 {320u+tr} {vlogic} 420u {vlogic} {420u+tr} 0
-+ 570u 0 {570u+tr} {vlogic} 670u {vlogic} {670u+tr} 0
-+ 820u 0 {820u+tr} {vlogic} 920u {vlogic} {920u+tr} 0)
+Vcath CATHS 0 PWL(0 0 250u 0 {250u+tr} {vlogic} 350u {vlogic} {350u+tr} 0
++ 500u 0 {500u+tr} {vlogic} 600u {vlogic} {600u+tr} 0
++ 750u 0 {750u+tr} {vlogic} 850u {vlogic} {850u+tr} 0)
+Vanod ANODS 0 PWL(0 0 370u 0 {370u+tr} {vlogic} 470u {vlogic} {470u+tr} 0
++ 620u 0 {620u+tr} {vlogic} 720u {vlogic} {720u+tr} 0
++ 870u 0 {870u+tr} {vlogic} 970u {vlogic} {970u+tr} 0)
 Rcath CATHS PH_CATH 1k
 Ranod ANODS PH_ANOD 1k
 
@@ -66,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(code3) v(code2) v(code1) v(code0) v(range1) v(range0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(velec) i(vvdd) i(vvdd18) v(xchan.intout) v(xchan.caln) v(xchan.vgn) v(elec)
-tran 20n 935u 0 0.5u
+tran 20n 985u 0 0.5u
 wrdata pulse.txt v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(code3) v(code2) v(code1) v(code0) v(range1) v(range0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(velec) i(vvdd) i(vvdd18) v(xchan.intout) v(xchan.caln) v(xchan.vgn) v(elec)
 .endc
 .end

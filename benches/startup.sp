@@ -6,20 +6,20 @@
 .param tr=10n
 
 * SUPPLY SEQUENCES
-* 0 us: VDD18 first, VDD 50 us later, then EN. 300 us: VDD first, VDD18 50 us later,
-* then EN. 600 us: VDD18, then EN, and VDD only 50 us after EN, in the middle of a search.
-Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 270u {vdd} 280u 0
-+ 300u 0 310u {vdd} 570u {vdd} 580u 0
-+ 670u 0 680u {vdd})
-Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 270u {vdd} 280u 0
-+ 300u 0 310u {vdd} 570u {vdd} 580u 0
-+ 670u 0 680u {vdd})
-Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 270u {vlogic} 280u 0
-+ 360u 0 370u {vlogic} 570u {vlogic} 580u 0
-+ 600u 0 610u {vlogic})
-Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 260u {vlogic} {260u+tr} 0
-+ 380u 0 {380u+tr} {vlogic} 560u {vlogic} {560u+tr} 0
-+ 620u 0 {620u+tr} {vlogic})
+* 0 us: VDD18 first, VDD 50 us later, then EN. 350 us: VDD first, VDD18 50 us later,
+* then EN. 700 us: VDD18, then EN, and VDD only 50 us after EN, while the search settles.
+Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 320u {vdd} 330u 0
++ 350u 0 360u {vdd} 670u {vdd} 680u 0
++ 770u 0 780u {vdd})
+Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 320u {vdd} 330u 0
++ 350u 0 360u {vdd} 670u {vdd} 680u 0
++ 770u 0 780u {vdd})
+Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 320u {vlogic} 330u 0
++ 410u 0 420u {vlogic} 670u {vlogic} 680u 0
++ 700u 0 710u {vlogic})
+Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 310u {vlogic} {310u+tr} 0
++ 430u 0 {430u+tr} {vlogic} 660u {vlogic} {660u+tr} 0
++ 720u 0 {720u+tr} {vlogic})
 Ren ENS EN 1k
 
 * Bench bias source and reference electrode follow VDD.
@@ -65,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 970u 0 0.5u
+tran 20n 1160u 0 0.5u
 wrdata startup.txt v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

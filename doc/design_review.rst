@@ -114,6 +114,7 @@ run that covers it, or the pending row that stands for it while the part is not 
        code, so it is accepted at about 6 % imbalance.
      - unsafe for tissue
      - Every result is verified by two more trials (TRIM and TRIM + 1 must bracket the
-       balance) before CAL_DONE rises. Calibration takes 160 cycles.
+       balance) before CAL_DONE rises. Calibration takes 208 cycles with a 64-cycle
+       settling time.
      - logic bench case (comparator alive in mid-search); startup bench
        (trim_spread_lsb)

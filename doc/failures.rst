@@ -13,8 +13,7 @@ stronger" and clear their bits, the late ones are correct, and the result (for e
 000111 against a balance near 33) is no end code, so the end-code rejection accepts it.
 The channel would run at about 6 % imbalance. The controller now verifies every result
 with two more trials, TRIM (sink must read stronger) and TRIM + 1 (source must read
-stronger), and repeats the search if either fails. Calibration takes 160 cycles instead
-of 124. The logic bench case "comparator alive in mid-search" fails on the earlier
+stronger), and repeats the search if either fails. The logic bench case "comparator alive in mid-search" fails on the earlier
 controller and passes now, and the startup bench reports the trim of each power-up case.
 
 Bias outputs high at the fast corner
@@ -90,3 +89,15 @@ about 56 time points a microsecond, almost all around the clock edges, because e
 switched the CLK input buffer cell and the whole channel was re-solved through it. The
 clock now enters the controller's bridge through a 10 Ohm resistor with an estimated
 5 fF pin load, and the same 60 us take a quarter of the analysis time.
+
+First trim decision taken before the DAC settled
+------------------------------------------------
+
+With the verification in place, the whole-channel pulse bench at tt calibrated twice and
+raised CAL_DONE at 324 us, over the 300 us limit, and missed its first pulse. The first
+trial (bit 5, right after a 16-cycle settling time) read TRIM 32 as "sink stronger", while
+every later trial placed the balance between 31 and 32. The DAC gate line VGN starts to
+rise about 15 us after the bias is switched on and settles about 45 us after it, so the
+first decision saw a DAC that was still starting. The verification caught the one-code
+error, but a second search does not fit the time limit. The settling time is now 64
+cycles, so calibration takes 208 cycles (about 211 us after EN).

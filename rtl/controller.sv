@@ -34,10 +34,10 @@ module controller (
     localparam logic [2:0] DRAIN  = 3'd4;  // enable gone, an owed phase may still pass
     localparam logic [2:0] VERIFY = 3'd5;  // result and result + 1 must bracket the balance
 
-    localparam logic [4:0] SETTLE_LAST = 5'd15;
-    localparam logic [4:0] RESET_LAST  = 5'd3;
-    localparam logic [4:0] TRIAL_LAST  = 5'd17;
-    localparam logic [4:0] DRAIN_LAST  = 5'd3;
+    localparam logic [5:0] SETTLE_LAST = 6'd63;   // the DAC gate line takes about 45 us to come up
+    localparam logic [5:0] RESET_LAST  = 6'd3;
+    localparam logic [5:0] TRIAL_LAST  = 6'd17;
+    localparam logic [5:0] DRAIN_LAST  = 6'd3;
 
     // SYNCHRONISERS
     logic en_meta, en_sync;
@@ -65,7 +65,7 @@ module controller (
 
     // SEQUENCER
     logic [2:0] state, state_next;
-    logic [4:0] count, count_next;
+    logic [5:0] count, count_next;
     logic [2:0] bit_index, bit_index_next;
     logic [1:0] range_q, range_next;
     logic [5:0] trim_next;
@@ -108,10 +108,10 @@ module controller (
                     state_next = IDLE;
                 end else if (count == SETTLE_LAST) begin
                     state_next     = TRIAL;
-                    count_next     = 5'd0;
+                    count_next     = 6'd0;
                     bit_index_next = 3'd5;
                 end else begin
-                    count_next = count + 5'd1;
+                    count_next = count + 6'd1;
                 end
             end
 
@@ -119,13 +119,13 @@ module controller (
                 if (!en_sync) begin
                     state_next = IDLE;
                 end else if (count != TRIAL_LAST) begin
-                    count_next = count + 5'd1;
+                    count_next = count + 6'd1;
                     if (count == RESET_LAST) int_rst_next = 1'b0;
                 end else if (bit_index != 3'd0) begin
                     trim_next                   = result;
                     trim_next[bit_index - 3'd1] = 1'b1;
                     bit_index_next              = bit_index - 3'd1;
-                    count_next                  = 5'd0;
+                    count_next                  = 6'd0;
                     int_rst_next                = 1'b1;
                 end else if (result == 6'b000000 || result == 6'b111111) begin
                     // An end code means the loop did not work, so the search runs again.
@@ -133,7 +133,7 @@ module controller (
                 end else begin
                     state_next   = VERIFY;
                     trim_next    = result;
-                    count_next   = 5'd0;
+                    count_next   = 6'd0;
                     int_rst_next = 1'b1;
                     upper_next   = 1'b0;
                 end
@@ -145,13 +145,13 @@ module controller (
                 if (!en_sync) begin
                     state_next = IDLE;
                 end else if (count != TRIAL_LAST) begin
-                    count_next = count + 5'd1;
+                    count_next = count + 6'd1;
                     if (count == RESET_LAST) int_rst_next = 1'b0;
                 end else if (comp_sync == upper) begin
                     state_next = start_ok ? SETTLE : IDLE;
                 end else if (!upper) begin
                     trim_next    = trim + 6'd1;
-                    count_next   = 5'd0;
+                    count_next   = 6'd0;
                     int_rst_next = 1'b1;
                     upper_next   = 1'b1;
                 end else begin
@@ -169,7 +169,7 @@ module controller (
             ARMED: begin
                 if (!en_sync) begin
                     state_next = DRAIN;
-                    count_next = 5'd0;
+                    count_next = 6'd0;
                     armed_next = 1'b0;
                 end
             end
@@ -177,7 +177,7 @@ module controller (
             DRAIN: begin
                 // Wait until a pulse opened just before the disarm shows in busy_sync.
                 if (count != DRAIN_LAST) begin
-                    count_next = count + 5'd1;
+                    count_next = count + 6'd1;
                 end else if (!busy_sync) begin
                     state_next = start_ok ? SETTLE : IDLE;
                 end
@@ -188,7 +188,7 @@ module controller (
 
         // entry to the search, also on a repeat
         if (state_next == SETTLE && state != SETTLE) begin
-            count_next      = 5'd0;
+            count_next      = 6'd0;
             range_next      = rng;
             trim_next       = 6'b100000;
             bias_next       = 1'b1;
@@ -202,7 +202,7 @@ module controller (
 
         // power down; trim and range stay readable
         if (state_next == IDLE) begin
-            count_next      = 5'd0;
+            count_next      = 6'd0;
             bias_next       = 1'b0;
             cal_on_next     = 1'b0;
             cal_switch_next = 1'b0;
@@ -216,7 +216,7 @@ module controller (
     always_ff @(posedge clk or negedge por_n) begin
         if (!por_n) begin
             state      <= IDLE;
-            count      <= 5'd0;
+            count      <= 6'd0;
             bit_index  <= 3'd0;
             range_q    <= 2'd0;
             trim       <= 6'd0;

@@ -104,16 +104,16 @@ def test_dnl_table_with_missing_codes_fails():
 # LEAKAGE
 
 def leakage_record(tmp_path, low_na, armed_na):
-    time = np.linspace(0, 290 * US, 29001)
+    time = np.linspace(0, 370 * US, 37001)
     force = pwl(time, [(0, 0), (5, 2.5), (10, 2.5), (10.01, 0.9), (30, 0.9), (30.01, 2.5), (50, 2.5),
-                       (50.01, 4.1), (70, 4.1), (70.01, 2.5), (230, 2.5), (230.01, 0.9), (250, 0.9),
-                       (250.01, 2.5), (270, 2.5), (270.01, 4.1), (290, 4.1)])
+                       (50.01, 4.1), (70, 4.1), (70.01, 2.5), (310, 2.5), (310.01, 0.9), (330, 0.9),
+                       (330.01, 2.5), (350, 2.5), (350.01, 4.1), (370, 4.1)])
     en = VLOGIC * (time > 80 * US)
-    done = VLOGIC * (time > 210 * US)
+    done = VLOGIC * (time > 291 * US)
     current = np.zeros_like(time)
     for (start, stop), value in zip([(10, 30), (30, 50), (50, 70)], low_na):
         current[(time > start * US) & (time < stop * US)] = value * 1e-9
-    for (start, stop), value in zip([(230, 250), (250, 270), (270, 290)], armed_na):
+    for (start, stop), value in zip([(310, 330), (330, 350), (350, 370)], armed_na):
         current[(time > start * US) & (time <= stop * US)] = value * 1e-9
     return write(tmp_path / "leakage.txt", {"time": time, "v(vdd18)": np.full_like(time, VLOGIC),
                                             "v(en)": en, "v(cal_done)": done, "v(force)": force,
@@ -144,20 +144,20 @@ def test_leakage_without_armed_state_fails(tmp_path):
 
 # STARTUP
 
-def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(210, 490, 770), hold_na=0.0,
+def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(291, 641, 1139), hold_na=0.0,
                    trims=(33, 33, 33)):
-    time = np.linspace(0, 920 * US, 92001)
-    vdd = pwl(time, [(0, 0), (60, 0), (70, 5), (250, 5), (260, 0), (280, 0), (290, 5), (530, 5),
-                     (540, 0), (630, 0), (640, 5), (920, 5)])
-    logic = pwl(time, [(0, 0), (10, 1.8), (250, 1.8), (260, 0), (340, 0), (350, 1.8), (530, 1.8),
-                       (540, 0), (560, 0), (570, 1.8), (920, 1.8)])
-    en = pwl(time, [(0, 0), (80, 0), (80.01, 1.8), (240, 1.8), (240.01, 0), (360, 0), (360.01, 1.8),
-                    (520, 1.8), (520.01, 0), (580, 0), (580.01, 1.8), (920, 1.8)])
+    time = np.linspace(0, 1160 * US, 116001)
+    vdd = pwl(time, [(0, 0), (60, 0), (70, 5), (320, 5), (330, 0), (350, 0), (360, 5), (670, 5),
+                     (680, 0), (770, 0), (780, 5), (1160, 5)])
+    logic = pwl(time, [(0, 0), (10, 1.8), (320, 1.8), (330, 0), (410, 0), (420, 1.8), (670, 1.8),
+                       (680, 0), (700, 0), (710, 1.8), (1160, 1.8)])
+    en = pwl(time, [(0, 0), (80, 0), (80.01, 1.8), (310, 1.8), (310.01, 0), (430, 0), (430.01, 1.8),
+                    (660, 1.8), (660.01, 0), (720, 0), (720.01, 1.8), (1160, 1.8)])
     done = np.zeros_like(time)
     current = np.zeros_like(time)
     bits = {bit: np.zeros_like(time) for bit in range(6)}
-    windows = [(70, 240), (350, 520), (640, 920)]
-    holds = [(40, 60), (320, 340), (610, 630)]
+    windows = [(70, 310), (420, 660), (780, 1160)]
+    holds = [(40, 60), (390, 410), (750, 770)]
     for (start, stop), finish, stray, (h0, h1), trim in zip(windows, done_us, stray_na, holds, trims):
         inside = (time > finish * US) & (time < stop * US)
         done[inside] = 1.8
@@ -173,11 +173,11 @@ def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(210, 490, 770), 
 
 
 def test_startup_known_charge(tmp_path):
-    # 10 nA for 140 us from settled supplies to done is 1.4 pC.
+    # 10 nA for 221 us from settled supplies to done is 2.21 pC.
     path = startup_record(tmp_path, stray_na=(10.0, 0.0, 0.0))
     figures = startup.measure(read_table(path, startup.COLUMNS))
-    assert figures["stray_vdd18_first_pc"] == pytest.approx(1.4, rel=0.01)
-    assert figures["stray_charge_pc"] == pytest.approx(1.4, rel=0.01)
+    assert figures["stray_vdd18_first_pc"] == pytest.approx(2.21, rel=0.01)
+    assert figures["stray_charge_pc"] == pytest.approx(2.21, rel=0.01)
     assert "stray_vdd18_first_en_early_pc" in figures
     assert "stray_vdd_first_pc" in figures
 
@@ -186,7 +186,7 @@ def test_startup_known_charge(tmp_path):
 def test_startup_takes_worse_case(tmp_path, strays):
     path = startup_record(tmp_path, stray_na=strays)
     figures = startup.measure(read_table(path, startup.COLUMNS))
-    assert figures["stray_charge_pc"] == pytest.approx(30.0 * 140e-3, rel=0.01)
+    assert figures["stray_charge_pc"] == pytest.approx(30.0 * 221e-3, rel=0.01)
 
 
 def test_startup_one_supply_current(tmp_path):
@@ -196,7 +196,7 @@ def test_startup_one_supply_current(tmp_path):
 
 
 def test_calibration_before_vdd_fails(tmp_path):
-    path = startup_record(tmp_path, done_us=(210, 490, 620))
+    path = startup_record(tmp_path, done_us=(291, 641, 760))
     with pytest.raises(MeasureError):
         startup.measure(read_table(path, startup.COLUMNS))
 

@@ -203,7 +203,7 @@ module tb_controller;
 
     always @(negedge int_rst) begin
         if (por_n === 1'b1 && reset_rise > 0.0) begin
-            if ($realtime - reset_rise > 19999.0 && $realtime - reset_rise < 20001.0) searches++;
+            if ($realtime - reset_rise > 67999.0 && $realtime - reset_rise < 68001.0) searches++;
             else if ($realtime - reset_rise < 3999.0 || $realtime - reset_rise > 4001.0)
                 fail($sformatf("integrator reset lasted %0.0f ns", $realtime - reset_rise));
         end
@@ -232,7 +232,7 @@ module tb_controller;
     endtask
 
     // en rises 137 ns after a clock edge; calibration must start on the third edge and end
-    // 160 cycles later (16 settling, 6 decisions and 2 verifying trials of 18)
+    // 208 cycles later (64 settling, 6 decisions and 2 verifying trials of 18)
     task automatic calibrate(input real target_value, input logic [1:0] range_value, input int trim_value);
         realtime en_rise;
         target = target_value;
@@ -243,13 +243,13 @@ module tb_controller;
         en_rise = $realtime;
         `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
         check(bias_rise - en_rise > 2000.0 && bias_rise - en_rise < 3000.0, "calibration start not 3 edges after en");
-        #60000;
+        #92000;
         check(cal_on && s_cal && m_cal && f_on && m_on && int_rst === 1'b0 && !half && !cal_done,
               "switches during the search");
         check(sel_a == 4'hF && sel_b == ((range_value != 0) ? 4'hF : 4'h0) && sel_c == ((range_value == 2) ? 4'hF : 4'h0),
               "calibration code is not 15 of the range");
-        `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done")
-        check(done_rise - bias_rise > 159999.0 && done_rise - bias_rise < 160001.0,
+        `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done")
+        check(done_rise - bias_rise > 207999.0 && done_rise - bias_rise < 208001.0,
               $sformatf("search took %0.0f ns", done_rise - bias_rise));
         check(trim == trim_value[5:0], $sformatf("trim %0d, expected %0d", trim, trim_value));
         check(half && bias_on && !cal_on && !s_cal && !m_cal && !f_on && !m_on && !int_rst,
@@ -347,11 +347,11 @@ module tb_controller;
             @(posedge clk);
             #137 en = 1'b1;
             `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
-            #(124000.0 + 500.0);
+            #(172000.0 + 500.0);
             check(cal_on && !cal_done && trim == 6'b100000, "end code accepted");
             target = 20.5;
-            `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a rejected search")
-            check(done_rise - bias_rise > 283999.0 && done_rise - bias_rise < 284001.0, "second search timing");
+            `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a rejected search")
+            check(done_rise - bias_rise > 379999.0 && done_rise - bias_rise < 380001.0, "second search timing");
             check(trim == 6'd20 && done_rises - done_rises_before == 1, "trim after a rejected search");
             power_down();
         end
@@ -366,11 +366,11 @@ module tb_controller;
         @(posedge clk);
         #137 en = 1'b1;
         `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
-        #70000 comp_mode = NORMAL;
-        #(160000.0 - 70000.0 + 500.0);
+        #120000 comp_mode = NORMAL;
+        #(208000.0 - 120000.0 + 500.0);
         check(cal_on && !cal_done, "a search with dead early decisions was accepted");
-        `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a rejected verification")
-        check(done_rise - bias_rise > 319999.0 && done_rise - bias_rise < 320001.0, "timing after a rejected verification");
+        `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a rejected verification")
+        check(done_rise - bias_rise > 415999.0 && done_rise - bias_rise < 416001.0, "timing after a rejected verification");
         check(trim == 6'd33 && done_rises - done_rises_before == 1, "trim after a rejected verification");
         power_down();
 
@@ -389,7 +389,7 @@ module tb_controller;
             train_on = 1'b0;
             #70000;
             check(done_rises == done_rises_before && !cal_done, "cal_done with a stuck comparator");
-            check(searches - searches_before == 4 && bias_on && cal_on, "searches with a stuck comparator");
+            check(searches - searches_before == 3 && bias_on && cal_on, "searches with a stuck comparator");
             expect_phases(cath_before, anod_before, 0, 0, "stuck comparator");
             power_down();
         end
@@ -412,7 +412,7 @@ module tb_controller;
         #20000;
         check(!bias_on, "range 3 started a calibration");
         rng = 2'd2;
-        `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done when range 3 is left")
+        `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done when range 3 is left")
         power_down();
 
         // pulse train running while en rises, en swept across the pulse period
@@ -429,7 +429,7 @@ module tb_controller;
             train_on = 1'b1;
             #(1000 + step * 3751);
             en = 1'b1;
-            `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done under a pulse train")
+            `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done under a pulse train")
             #180000;
             train_on = 1'b0;
             #70000;
@@ -504,7 +504,7 @@ module tb_controller;
             check(cal_rise < mark - 30000.0, "calibration started while a phase was owed");
             `WAIT_FOR(cal_on, 1'b1, 10000.0, "deferred recalibration")
             check(cal_rise > mark && bias_falls == bias_falls_before, "deferred recalibration start");
-            `WAIT_FOR(cal_done, 1'b1, 200000.0, "cal_done after a deferred recalibration")
+            `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a deferred recalibration")
             check(trim == 6'd22 && sel_c == sel_a && sel_a != 0, "trim or range after a deferred recalibration");
             range_expected = 2'd2;
             trim_expected = 6'd22;
@@ -622,7 +622,7 @@ module tb_controller;
         #5000 ph_anod = 1'b1;
         #20000 ph_anod = 1'b0;
         expect_phases(cath_before, anod_before, 0, 0, "owed phase survived por_n");
-        `WAIT_FOR(cal_done, 1'b1, 200000.0, "calibration after a reset with en high")
+        `WAIT_FOR(cal_done, 1'b1, 300000.0, "calibration after a reset with en high")
         power_down();
 
         $display("bench complete");

@@ -17,12 +17,12 @@ sinks the cathodic phase. Branch F feeds a cascoded PMOS mirror, whose trimmed c
 sources the anodic phase. The mirror ratio is 0.92 + 0.0025 x TRIM (6 bits, +-8 % in
 0.25 % steps), with a half-step leg that is switched in after calibration.
 
-At enable the controller forces code 15 of the selected range and connects source and
-sink to one calibration node. A two-stage Miller op-amp holds that node at the reference
+At enable the controller forces code 15 of the selected range, connects source and sink
+to one calibration node and waits 64 cycles for the DAC gate line to come up. A two-stage Miller op-amp holds that node at the reference
 and integrates the difference, a comparator reads the sign of the ramp, and a
 successive-approximation search sets TRIM one bit at a time. Two more trials then check
 that the result brackets the balance (TRIM still reads the sink as stronger, TRIM + 1 the
-source), so 160 clock cycles in all. A search that ends at 000000 or 111111, or whose
+source), so 208 clock cycles in all. A search that ends at 000000 or 111111, or whose
 result fails the check, is rejected and repeated. Phases then pass only through
 combinational gating of the phase-enable pins, never resampled by the clock.
 
