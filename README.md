@@ -71,7 +71,61 @@ EN must rise after both supplies are within range.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaves with estimated wire loads and
+junction areas, the controller co-simulated in ngspice through d_cosim), from one
+`signoff run signoff/channel.toml` of commit 8dafe01 in a clean clone (`.ci/run`, 42 minutes
+on 8 cores). The own rows of the trim, comparator and level-shifter benches were added
+after that run, and their figures come from `signoff sim` of each bench at the three
+corners on the same netlists. The worst of the
+three corners is given, and for mismatch rows the worst of the 16 fixed-seed samples at tt.
+Nothing has been drawn or extracted yet.
+
+| row | limit | bench | tt | slow | fast | mismatch (16, tt) |
+|---|---|---|---|---|---|---|
+| charge mismatch, code 15, 120 uA range | <= 0.5 % | pulse | 0.145 % | 0.160 % | 0.121 % | 0.276 % |
+| charge mismatch, code 8 | <= 1 % | pulse | 0.137 % | 0.142 % | 0.126 % | 0.275 % |
+| charge mismatch, code 4 | <= 1 % | pulse | 0.083 % | 0.084 % | 0.079 % | 0.275 % |
+| amplitude error, code 15 | <= 5 % | pulse | 0.26 % | 0.16 % | 0.35 % | |
+| calibration time | <= 300 us | pulse | 210.5 us | 213.5 us | 210.5 us | |
+| supply current in calibration | <= 60 uA | pulse | 25.7 uA | | | |
+| DNL, 16 codes, both phases | <= 0.25 LSB | dnl | 0.0005 | 0.0005 | 0.0004 | |
+| amplitude change, ELEC 0.9 V to VDD - 0.9 V | <= 1 % | headroom | 0.021 % | 0.017 % | 0.060 % | |
+| idle electrode leakage, 70 C | <= 5 nA | leakage | 0.0045 nA | 0.0042 nA | 0.0082 nA | |
+| stray charge to calibration done | <= 10 pC | startup | 0.055 pC | 0.049 pC | 0.065 pC | |
+| electrode current, one supply alone (own row) | <= 5 nA | startup | 0.024 nA | 0.002 nA | 0.70 nA | |
+| charge from the first supply ramp (own row) | <= 10 pC | startup | 0.93 pC | 0.84 pC | 1.07 pC | |
+| trim spread over the three power-up cases (own row) | <= 1 LSB | startup | 0 | 0 | 0 | |
+| gate-line loop phase margin | >= 60 deg | reference | 70.0 | 69.7 | 68.0 | |
+| integrator loop phase margin | >= 60 deg | integrator | 71.7 | 70.8 | 72.0 | |
+| logic bench failures, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | |
+| largest trim step (own row) | <= 0.3 % | trim | 0.278 % | 0.281 % | 0.272 % | |
+| trim span, TRIM 63 (own row) | >= 7.5 % | trim | 7.74 % | 7.73 % | 7.75 % | |
+| comparator decision, 50 mV (own row) | <= 2 us | comparator | 0.121 us | 0.110 us | 0.130 us | |
+| level-shifter skew, OUT / OUT_B (own rows) | <= 50 ns | level_shifter | 4.4 / 11.0 ns | 5.2 / 13.6 ns | 4.0 / 9.0 ns | |
+
+Other figures of the same run:
+
+| figure | bench | tt | slow | fast |
+|---|---|---|---|---|
+| trim code found | pulse | 31 | 31 | 31 |
+| edge charge, cathodic / anodic phase, code 15 | pulse | 4.1 / 1.6 pC | 7.1 / 1.1 pC | 2.8 / 2.0 pC |
+| 240 uA range into 5 kOhm, current drop | headroom | 0.020 % | 0.023 % | 0.026 % |
+| gate-line DC loop gain | reference | 128 dB | 131 dB | 122 dB |
+| untrimmed mismatch, code 15 / 8 / 4 (no mismatch draw) | trim | 0.014 / 0.011 / 0.011 % | 0.011 / 0.010 / 0.010 % | 0.017 / 0.015 / 0.013 % |
+| trim at TRIM 0 | trim | -7.99 % | -7.99 % | -7.98 % |
+
+Over the 16 mismatch samples the code-15 amplitude error reaches 4.3 % and the
+calibration current 28.7 uA. The amplitude spread comes from the bias tree and the DAC
+reference, which calibration does not trim, and leaves little margin to the 5 % of the
+main-function rows, which are judged at the corners without mismatch.
+
+The pulse bench at tt (doc/pulse_tt.png, drawn by scripts/plot_pulse.py from the same
+run) shows no electrode current before CAL_DONE, six decisions and the two verifying
+trials, then a cathodic and an anodic phase at codes 15, 8 and 4:
+
+![pulse bench at tt](doc/pulse_tt.png)
+
+The figures not met or not yet built are listed in signoff/pending.
 
 ## Running it
 
