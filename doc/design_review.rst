@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and a second set of
-cases was worked through later. Each fault below was shown with a concrete failing case.
+The plan was reviewed against the specification before design work (R1 to R8), a second
+set of cases was worked through later (S1 to S4), and S5 was found while the startup bench
+was written. Each fault below was shown with a concrete failing case.
 Every fault changed the design, and none eased a limit. The last column names the test or
 run that covers it, or the pending row that stands for it while the part is not built.
 
