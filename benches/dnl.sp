@@ -1,4 +1,5 @@
 Sink and source currents over the 16 codes of the 120 uA range
+* Written by scripts/core/gen_benches.py. Edit the script, not this file.
 
 * SUPPLIES
 VDD VDD 0 {vdd}

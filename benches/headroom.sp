@@ -1,4 +1,5 @@
 Amplitude against electrode voltage, code 15 of the 120 uA range, and the 240 uA range into 5 kOhm
+* Written by scripts/core/gen_benches.py. Edit the script, not this file.
 
 * SUPPLIES
 VDD VDD 0 {vdd}

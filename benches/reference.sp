@@ -1,4 +1,5 @@
 Loop gain of the DAC gate-line amplifier, code 15 of the 120 uA range, S and F conducting
+* Written by scripts/core/gen_benches.py. Edit the script, not this file.
 
 * SUPPLIES
 VDD VDD 0 {vdd}

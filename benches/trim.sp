@@ -1,4 +1,5 @@
 Source mirror trim span and steps against the sink DAC, code 15 of the 120 uA range
+* Written by scripts/core/gen_benches.py. Edit the script, not this file.
 
 * SUPPLIES
 VDD VDD 0 {vdd}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by scripts/core/gen_sink.py. Edit the script, not this file.} 0 -200 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p0 lab=SEL}
 C {devices/ipin.sym} -400 30 0 0 {name=p1 lab=VCN}
 C {devices/opin.sym} -400 60 0 0 {name=p2 lab=CG}

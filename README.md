@@ -50,6 +50,14 @@ combinational gating of the phase-enable pins, never resampled by the clock.
 | controller | rtl/controller.sv | synchroniser, calibration sequencer and SAR, pulse state, code latch, phase gating |
 | channel | spice/channel.spice | top level; spice/controller.spice wraps the controller for co-simulation |
 
+Every leaf schematic is written by a script and committed with it. Most come from a
+device list in xschem/lists/ through scripts/xschem_from_list.py. The DAC and mirror
+arrays come from scripts/core/gen_sink.py and gen_mirror.py, which also compute their
+unit counts, and the block benches trim, dnl, headroom and reference from
+scripts/core/gen_benches.py. `make schematics` rewrites them all, and a test checks that
+the committed files are current. Each device carries a short note with the reason for its
+size.
+
 ## Ports
 
 | port | direction | level | function |
