@@ -122,6 +122,10 @@ Other figures of the same run:
 | untrimmed mismatch, code 15 / 8 / 4 (no mismatch draw) | trim | 0.014 / 0.011 / 0.011 % | 0.011 / 0.010 / 0.010 % | 0.017 / 0.015 / 0.013 % |
 | trim at TRIM 0 | trim | -7.99 % | -7.99 % | -7.98 % |
 
+The cathodic edge charge (4.1 pC at tt, 7.1 pC at slow) is above the plan's budget of 3 pC
+a phase. The mismatch rows still hold with margin, and the edge terms grow as 15/code, so
+this is the first term to reduce when the core is drawn.
+
 Over the 16 mismatch samples the code-15 amplitude error reaches 4.3 % and the
 calibration current 28.7 uA. The amplitude spread comes from the bias tree and the DAC
 reference, which calibration does not trim, and leaves little margin to the 5 % of the
