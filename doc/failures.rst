@@ -101,3 +101,34 @@ rise about 15 us after the bias is switched on and settles about 45 us after it,
 first decision saw a DAC that was still starting. The verification caught the one-code
 error, but a second search does not fit the time limit. The settling time is now 64
 cycles, so calibration takes 208 cycles (about 211 us after EN).
+
+Gate-line buffer with a large current spread
+--------------------------------------------
+
+The first gate-line driver buffered a diode-connected reference onto VGN with a two-stage
+op-amp. Its load-mirror offset appeared directly on VGN and gave about 13 % sigma of the
+DAC current over mismatch samples. The amplifier now senses the drain of a reference
+unit that sits on VGN itself and drives VGN so that this unit carries IREF, so its offset
+moves only that drain and not the copied current. The gate line is the dominant pole,
+with a zero from RZ and CX, and the loop has 68 to 70 degrees of margin and 122 dB or
+more of DC gain (reference bench, three corners). One unit's current sigma is now
+0.2 % (40 samples of a standalone deck).
+
+Narrow trim legs that do not scale with width
+---------------------------------------------
+
+A narrow pfet_01v8 changed its current per micrometre by about a factor of 2 with bias in
+this model, and fingered narrow devices gave invalid model parameters, so trim legs
+scaled in W did not give binary steps. The legs below one unit (T1, T0 and the half-step
+leg) are series stacks of 2, 4 and 8 whole units, and the trim bench measures steps of
+0.238 to 0.281 % at the three corners.
+
+Operating points falling back to gmin stepping
+----------------------------------------------
+
+Every current source that feeds a cascoded diode (the bias's PMOS reference stack, the
+mirror's FEED diode) sent the operating point to gmin stepping, up to 10 s each, and the
+trim bench took 360 to 700 s. The block benches now set nodesets on those nets, which
+brings the trim bench to under 40 s. Note that these nodesets name nets inside the bias
+block (xbias.pb, xbias.pc, xbias.nb), so renaming them there makes ngspice stop with an
+error and the bench's figures go missing.
