@@ -81,10 +81,8 @@ EN must rise after both supplies are within range.
 
 Every figure below comes from the schematic (xschem leaves with estimated wire loads and
 junction areas, the controller co-simulated in ngspice through d_cosim), from one
-`signoff run signoff/channel.toml` of commit 8dafe01 in a clean clone (`.ci/run`, 42 minutes
-on 8 cores). The own rows of the trim, comparator and level-shifter benches were added
-after that run, and their figures come from `signoff sim` of each bench at the three
-corners on the same netlists. The worst of the
+`signoff run signoff/channel.toml` of commit 57b25e6 in a clean clone (`.ci/run`, 34 minutes
+on 8 cores, SIGNOFF OPEN with 27 of 31 rows met and the other 4 pending). The worst of the
 three corners is given, and for mismatch rows the worst of the 16 fixed-seed samples at tt.
 Nothing has been drawn or extracted yet.
 
