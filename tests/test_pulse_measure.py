@@ -143,3 +143,13 @@ def test_missing_column_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         read_table(str(path), pulse.COLUMNS)
+
+
+def test_record_cut_short_inside_a_pulse_fails(tmp_path):
+    # A transient that stopped early leaves a partial table: no figure may come from it.
+    path = record(tmp_path, [(15, 120.0, 120.0, True), (8, 64.0, 64.0, True)])
+    lines = path.read_text().splitlines()
+    cut = next(i for i, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 300e-6)
+    path.write_text("\n".join(lines[:cut]) + "\n")
+    with pytest.raises(MeasureError):
+        measure(path)
