@@ -21,12 +21,15 @@ if [ $status -ne 0 ] || ! grep -q '^bench complete$' "$build/tb_controller.log";
 fi
 
 # A bench that did not finish must not print a figure.
-failures=$(grep -E '^failures = [0-9]+$' "$build/tb_controller.log")
-unknown=$(grep -E '^unknown_outputs = [0-9]+$' "$build/tb_controller.log")
-if [ -z "$failures" ] || [ -z "$unknown" ]; then
-    echo "logic bench: figures missing from the log" >&2
-    exit 1
-fi
-
-echo "$failures"
-echo "$unknown"
+figures="failures unknown_outputs random_enables random_accepts random_accepts_per_64 square_enables
+square_accepts stuck_enables stuck_accepts cal_us cal_retry_us cut_charge_phase_us"
+lines=()
+for name in $figures; do
+    line=$(grep -E "^$name = [0-9]+(\.[0-9]+)?$" "$build/tb_controller.log")
+    if [ -z "$line" ]; then
+        echo "logic bench: $name missing from the log" >&2
+        exit 1
+    fi
+    lines+=("$line")
+done
+printf '%s\n' "${lines[@]}"

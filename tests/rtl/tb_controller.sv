@@ -4,6 +4,10 @@
 module tb_controller;
 
     localparam real PERIOD = 1000.0;
+    localparam real T_MAX = 150000.0;       // phase timer of the model, shortest datasheet value
+    localparam int  CAL_CYCLES = 256;       // settle 64, search 6 x 18, pair 2 x 18, check 6 x 8
+    localparam int  PAIR_CYCLES = 36;
+    localparam int  SEARCH_CYCLES = 108;
 
     // STIMULUS
     logic       clk = 1'b0;
@@ -14,6 +18,7 @@ module tb_controller;
     logic       ph_cath = 1'b0;
     logic       ph_anod = 1'b0;
     logic       comp;
+    wire        cut_cath, cut_anod;
 
     // DUT
     logic       cal_done;
@@ -24,6 +29,7 @@ module tb_controller;
     controller dut (
         .clk(clk), .por_n(por_n), .en(en), .code(code), .rng(rng),
         .ph_cath(ph_cath), .ph_anod(ph_anod), .comp(comp),
+        .cut_cath(cut_cath), .cut_anod(cut_anod),
         .cal_done(cal_done), .trim(trim), .sel_a(sel_a), .sel_b(sel_b), .sel_c(sel_c),
         .s_cath(s_cath), .s_cal(s_cal), .f_on(f_on), .m_on(m_on), .anod(anod),
         .m_cal(m_cal), .half(half), .int_rst(int_rst), .bias_on(bias_on), .cal_on(cal_on)
@@ -31,6 +37,12 @@ module tb_controller;
 
     wire [41:0] outputs = {cal_done, trim, sel_a, sel_b, sel_c, s_cath, s_cal, f_on, m_on,
                            anod, m_cal, half, int_rst, bias_on, cal_on};
+
+    // PHASE TIMERS
+    // Each timer rises once its gated phase output has been high for T_MAX and falls 1 ns
+    // after that output falls. The inertial delay drops shorter phases.
+    assign #(T_MAX, 1.0) cut_cath = s_cath;
+    assign #(T_MAX, 1.0) cut_anod = anod;
 
     // CLOCK
     logic clock_run = 1'b1;
@@ -53,24 +65,51 @@ module tb_controller;
     endtask
 
     // COMPARATOR MODEL
-    // The source equals the sink at a hidden trim target. The answer is inverted while
-    // the integrator is reset and for the first 11.5 us of integration, so a decision
-    // taken before the end of the 12-cycle window is wrong.
-    localparam int NORMAL = 0, STUCK_LOW = 1, STUCK_HIGH = 2;
+    // The source equals the sink at a balance trim code. The integrator ramp grows as the
+    // distance to the balance times the integration time, and the answer has the wrong
+    // sign while the integrator is reset and until that product reaches 5.75 LSB us, so
+    // half an LSB needs 11.5 us and the end codes a fraction of a microsecond. Noise adds
+    // a fresh uniform draw to the distance at each trial.
+    localparam int NORMAL = 0, STUCK_LOW = 1, STUCK_HIGH = 2, RANDOM = 3, SQUARE = 4;
 
-    int      comp_mode = NORMAL;
-    real     target = 32.5;
-    realtime reset_fall = 0.0;
+    int          comp_mode = NORMAL;
+    real         balance = 32.5;
+    real         noise = 0.0;             // LSB, half width of the draw
+    real         draw = 0.0;
+    real         square_period = 16000.0;
+    real         square_phase = 0.0;
+    int unsigned noise_seed = 31;
+    int unsigned comp_seed = 20261222;
+    realtime     reset_fall = 0.0;
+    real         distance;
 
-    always @(negedge int_rst) reset_fall = $realtime;
+    // A comparator whose output is noise gives a fresh bit each cycle, between sampling edges.
+    logic noise_bit = 1'b0;
+
+    always @(negedge clk) noise_bit = $urandom(comp_seed) >> 31;
+
+    always @(negedge int_rst) begin
+        reset_fall = $realtime;
+        draw = noise * (($urandom(noise_seed) % 20001) / 10000.0 - 1.0);
+    end
 
     always begin
         #50;
-        if (comp_mode == STUCK_LOW) comp = 1'b0;
-        else if (comp_mode == STUCK_HIGH) comp = 1'b1;
-        else if (cal_on !== 1'b1) comp = 1'b0;
-        else if (int_rst || $realtime - reset_fall < 11500.0) comp = !(trim < target);
-        else comp = (trim < target);
+        case (comp_mode)
+            STUCK_LOW:  comp = 1'b0;
+            STUCK_HIGH: comp = 1'b1;
+            RANDOM:     comp = noise_bit;
+            SQUARE:     comp = ($realtime + square_phase
+                                - square_period * $floor(($realtime + square_phase) / square_period))
+                               < square_period / 2.0;
+            default: begin
+                distance = trim - balance + draw;
+                if (cal_on !== 1'b1) comp = 1'b0;
+                else if (int_rst || (distance < 0.0 ? -distance : distance) * ($realtime - reset_fall) < 5750.0)
+                    comp = !(distance < 0.0);
+                else comp = (distance < 0.0);
+            end
+        endcase
     end
 
     // UNKNOWN OUTPUTS
@@ -86,14 +125,16 @@ module tb_controller;
 
     // PHASE MONITOR
     // Every delivered anodic phase must follow a delivered cathodic phase, start and end
-    // with its enable, and carry the cathodic phase's switch setting and width.
+    // with its enable, and carry the cathodic phase's switch setting and width. A phase
+    // closed by its timer owes nothing.
     logic        strict = 1'b1;  // cleared where a case overlaps the enables on purpose
     logic [1:0]  range_expected = 2'd0;
     logic [5:0]  trim_expected = 6'd0;
     logic [3:0]  code_at_rise;
     realtime     cath_edge = 0.0, anod_edge = 0.0;
-    realtime     cath_start = 0.0, cath_width = 0.0, anod_start = 0.0;
-    int          cath_phases = 0, anod_phases = 0;
+    realtime     cath_start = 0.0, cath_width = 0.0, anod_start = 0.0, anod_width = 0.0;
+    realtime     longest_phase = 0.0;
+    int          cath_phases = 0, anod_phases = 0, cuts = 0;
     logic        owed_model = 1'b0;
     wire  [19:0] setting = {sel_a, sel_b, sel_c, trim, half, bias_on};
     logic [19:0] cath_setting;
@@ -113,6 +154,11 @@ module tb_controller;
 
     always @(posedge ph_anod) anod_edge = $realtime;
 
+    always @(posedge cut_cath or posedge cut_anod) begin
+        cuts++;
+        owed_model = 1'b0;
+    end
+
     always @(posedge s_cath) begin
         cath_phases++;
         cath_start = $realtime;
@@ -131,7 +177,8 @@ module tb_controller;
 
     always @(negedge s_cath) begin
         cath_width = $realtime - cath_start;
-        owed_model = 1'b1;
+        if (cath_width > longest_phase) longest_phase = cath_width;
+        if (!cut_cath) owed_model = 1'b1;
         if (strict && ph_cath) fail("cathodic phase cut short");
     end
 
@@ -150,9 +197,11 @@ module tb_controller;
     end
 
     always @(negedge anod) begin
+        anod_width = $realtime - anod_start;
+        if (anod_width > longest_phase) longest_phase = anod_width;
         if (strict && ph_anod) fail("anodic phase cut short");
-        if (strict && ($realtime - anod_start - cath_width > 1.0 || cath_width - ($realtime - anod_start) > 1.0))
-            fail($sformatf("anodic width %0.0f ns, cathodic %0.0f ns", $realtime - anod_start, cath_width));
+        if (strict && (anod_width - cath_width > 1.0 || cath_width - anod_width > 1.0))
+            fail($sformatf("anodic width %0.0f ns, cathodic %0.0f ns", anod_width, cath_width));
     end
 
     // The pulse closes when an enable that carried its anodic phase falls.
@@ -166,7 +215,8 @@ module tb_controller;
     always @(setting) begin
         if (s_cath && $realtime - cath_start > 0.5) fail("setting moved inside a cathodic phase");
         if (anod && $realtime - anod_start > 0.5) fail("setting moved inside an anodic phase");
-        if (owed_model && !s_cath && !anod && por_n) fail("setting moved while an anodic phase was owed");
+        if (owed_model && !s_cath && !anod && por_n && !cut_anod)
+            fail("setting moved while an anodic phase was owed");
     end
 
     // Combinational rules, sampled off the integer-ns stimulus edges
@@ -182,30 +232,39 @@ module tb_controller;
     end
 
     // EDGE TIMES
-    realtime bias_rise = 0.0, bias_fall = 0.0, done_rise = 0.0, cal_rise = 0.0;
-    int      done_rises = 0, bias_falls = 0;
+    realtime bias_rise = 0.0, bias_fall = 0.0, done_rise = 0.0, cal_rise = 0.0, en_rise = 0.0;
+    int      done_rises = 0, bias_falls = 0, bias_rises = 0;
 
-    always @(posedge bias_on) bias_rise = $realtime;
+    always @(posedge en) en_rise = $realtime;
+    always @(posedge bias_on) begin bias_rise = $realtime; bias_rises++; end
     always @(negedge bias_on) begin bias_fall = $realtime; bias_falls++; end
     always @(posedge cal_done) begin done_rise = $realtime; done_rises++; end
     always @(posedge cal_on) cal_rise = $realtime;
 
     // INTEGRATOR RESET MONITOR
-    realtime reset_rise = 0.0;
-    int      searches = 0;
+    // Search and verifying trials reset for 4 cycles and integrate 14 (the settle adds 64
+    // to the first reset), check trials reset for 2 and integrate 6.
+    realtime reset_rise = 0.0, reset_length = 0.0;
+    int      searches = 0, check_trials = 0;
 
     always @(posedge int_rst) begin
         reset_rise = $realtime;
-        if (cal_on && $realtime - cal_rise > 1.0 && reset_fall > cal_rise
-            && ($realtime - reset_fall < 13999.0 || $realtime - reset_fall > 14001.0))
-            fail($sformatf("integrate and decide took %0.0f ns", $realtime - reset_fall));
+        if (cal_on && $realtime - cal_rise > 1.0 && reset_fall > cal_rise) begin
+            if (reset_length > 1999.0 && reset_length < 2001.0) begin
+                if ($realtime - reset_fall < 5999.0 || $realtime - reset_fall > 6001.0)
+                    fail($sformatf("check trial integrated for %0.0f ns", $realtime - reset_fall));
+            end else if ($realtime - reset_fall < 13999.0 || $realtime - reset_fall > 14001.0)
+                fail($sformatf("integrate and decide took %0.0f ns", $realtime - reset_fall));
+        end
     end
 
     always @(negedge int_rst) begin
-        if (por_n === 1'b1 && reset_rise > 0.0) begin
-            if ($realtime - reset_rise > 67999.0 && $realtime - reset_rise < 68001.0) searches++;
-            else if ($realtime - reset_rise < 3999.0 || $realtime - reset_rise > 4001.0)
-                fail($sformatf("integrator reset lasted %0.0f ns", $realtime - reset_rise));
+        if (por_n === 1'b1 && reset_rise > 0.0 && cal_on) begin
+            reset_length = $realtime - reset_rise;
+            if (reset_length > 67999.0 && reset_length < 68001.0) searches++;
+            else if (reset_length > 1999.0 && reset_length < 2001.0) check_trials++;
+            else if (reset_length < 3999.0 || reset_length > 4001.0)
+                fail($sformatf("integrator reset lasted %0.0f ns", reset_length));
         end
     end
 
@@ -232,15 +291,15 @@ module tb_controller;
     endtask
 
     // en rises 137 ns after a clock edge; calibration must start on the third edge and end
-    // 208 cycles later (64 settling, 6 decisions and 2 verifying trials of 18)
-    task automatic calibrate(input real target_value, input logic [1:0] range_value, input int trim_value);
-        realtime en_rise;
-        target = target_value;
-        rng    = range_value;
+    // CAL_CYCLES later
+    task automatic calibrate(input real balance_value, input logic [1:0] range_value, input int trim_value);
+        int checks_before;
+        balance = balance_value;
+        rng     = range_value;
+        checks_before = check_trials;
         @(posedge clk);
         #137;
-        en      = 1'b1;
-        en_rise = $realtime;
+        en = 1'b1;
         `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
         check(bias_rise - en_rise > 2000.0 && bias_rise - en_rise < 3000.0, "calibration start not 3 edges after en");
         #92000;
@@ -249,8 +308,9 @@ module tb_controller;
         check(sel_a == 4'hF && sel_b == ((range_value != 0) ? 4'hF : 4'h0) && sel_c == ((range_value == 2) ? 4'hF : 4'h0),
               "calibration code is not 15 of the range");
         `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done")
-        check(done_rise - bias_rise > 207999.0 && done_rise - bias_rise < 208001.0,
-              $sformatf("search took %0.0f ns", done_rise - bias_rise));
+        check(done_rise - bias_rise > CAL_CYCLES * PERIOD - 1.0 && done_rise - bias_rise < CAL_CYCLES * PERIOD + 1.0,
+              $sformatf("calibration took %0.0f ns", done_rise - bias_rise));
+        check(check_trials - checks_before == 6, $sformatf("%0d check trials", check_trials - checks_before));
         check(trim == trim_value[5:0], $sformatf("trim %0d, expected %0d", trim, trim_value));
         check(half && bias_on && !cal_on && !s_cal && !m_cal && !f_on && !m_on && !int_rst,
               "switches after calibration");
@@ -283,6 +343,26 @@ module tb_controller;
                         cath_phases - cath_before, anod_phases - anod_before, cath_added, anod_added));
     endtask
 
+    // One enable that either ends in CAL_DONE or is refused. A refused calibration must
+    // leave the calibration current off and CAL_DONE low while en stays high.
+    task automatic enable_once(output logic accepted);
+        @(posedge clk);
+        #137 en = 1'b1;
+        `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
+        waited = 0.0;
+        while (cal_done !== 1'b1 && bias_on === 1'b1 && waited < 700000.0) begin #100; waited += 100.0; end
+        accepted = (cal_done === 1'b1);
+        if (!accepted) begin
+            check(bias_on === 1'b0, "calibration neither done nor refused");
+            #3000;
+            check(!cal_done && !bias_on && !cal_on && !s_cal && !m_cal && !int_rst && !f_on && !m_on,
+                  "outputs of a refused calibration");
+        end
+        en = 1'b0;
+        `WAIT_FOR(bias_on, 1'b0, 20000.0, "power-down after an enable")
+        #3000;
+    endtask
+
     // PULSE TRAIN
     logic train_on = 1'b0;
 
@@ -299,8 +379,14 @@ module tb_controller;
     end
 
     // CASES
-    int cath_before, anod_before, bias_falls_before, done_rises_before, searches_before;
-    realtime mark;
+    int      cath_before, anod_before, bias_falls_before, bias_rises_before, done_rises_before;
+    int      searches_before, cuts_before;
+    realtime mark, cal_time, cal_retry_time;
+    logic    accepted;
+    int      random_enables = 0, random_accepts = 0;
+    int      square_enables = 0, square_accepts = 0;
+    int      stuck_enables = 0, stuck_accepts = 0;
+    int      stepped_calibrations = 0;
 
     initial begin
         // power-up: registers are unknown until the first clk edge under por_n
@@ -316,9 +402,10 @@ module tb_controller;
         #20000;
         check(outputs === 42'd0, "outputs after release with en low");
 
-        // normal calibration to several targets and ranges
+        // normal calibration to several balances and ranges
         $display("case: calibration targets");
         calibrate(32.5, 2'd1, 32);
+        cal_time = done_rise - en_rise;
         code = 4'd15;
         pulse(20000, 10000, 20000);
         #10000;
@@ -335,32 +422,36 @@ module tb_controller;
         power_down();
         calibrate(1.5, 2'd1, 1);
         power_down();
-        calibrate(62.5, 2'd1, 62);
+        calibrate(61.5, 2'd1, 61);
         power_down();
 
-        // an end-code result is rejected and the search runs again
+        // an end-code result is rejected and the search runs once more, without the settle
         $display("case: end codes");
         for (int end_code = 0; end_code < 2; end_code++) begin
             done_rises_before = done_rises;
-            target = end_code ? 63.5 : 0.5;
+            searches_before = searches;
+            balance = end_code ? 63.5 : 0.5;
             rng = 2'd1;
             @(posedge clk);
             #137 en = 1'b1;
             `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
-            #(172000.0 + 500.0);
+            #((64 + SEARCH_CYCLES) * PERIOD + 500.0);
             check(cal_on && !cal_done && trim == 6'b100000, "end code accepted");
-            target = 20.5;
+            balance = 20.5;
             `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a rejected search")
-            check(done_rise - bias_rise > 379999.0 && done_rise - bias_rise < 380001.0, "second search timing");
-            check(trim == 6'd20 && done_rises - done_rises_before == 1, "trim after a rejected search");
+            check(done_rise - bias_rise > (CAL_CYCLES + SEARCH_CYCLES) * PERIOD - 1.0
+                  && done_rise - bias_rise < (CAL_CYCLES + SEARCH_CYCLES) * PERIOD + 1.0, "second search timing");
+            check(trim == 6'd20 && done_rises - done_rises_before == 1 && searches - searches_before == 1,
+                  "trim after a rejected search");
             power_down();
         end
 
         // comparator dead for the first half of a search, as with VDD rising late: the
-        // result is no end code, so only the verifying trials can reject it
+        // result is no end code, so the verifying pairs reject it, stepped once, and the
+        // search runs again
         $display("case: comparator alive in mid-search");
         done_rises_before = done_rises;
-        target = 33.5;
+        balance = 33.5;
         rng = 2'd1;
         comp_mode = STUCK_LOW;
         @(posedge clk);
@@ -370,16 +461,99 @@ module tb_controller;
         #(208000.0 - 120000.0 + 500.0);
         check(cal_on && !cal_done, "a search with dead early decisions was accepted");
         `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a rejected verification")
-        check(done_rise - bias_rise > 415999.0 && done_rise - bias_rise < 416001.0, "timing after a rejected verification");
+        check(done_rise - bias_rise > (CAL_CYCLES + SEARCH_CYCLES + 2 * PAIR_CYCLES) * PERIOD - 1.0
+              && done_rise - bias_rise < (CAL_CYCLES + SEARCH_CYCLES + 2 * PAIR_CYCLES) * PERIOD + 1.0,
+              $sformatf("timing after a rejected verification: %0.0f ns", done_rise - bias_rise));
         check(trim == 6'd33 && done_rises - done_rises_before == 1, "trim after a rejected verification");
         power_down();
 
-        // stuck comparator, with phases pulsed meanwhile
+        // a balance that moves between the search and the verification: one failed pair,
+        // one step down or up, no repeat of the search
+        $display("case: one failed verification");
+        for (int direction = 0; direction < 2; direction++) begin
+            done_rises_before = done_rises;
+            balance = direction ? 30.5 : 32.5;
+            rng = 2'd1;
+            @(posedge clk);
+            #137 en = 1'b1;
+            `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
+            #((64 + SEARCH_CYCLES) * PERIOD + 500.0);
+            check(trim == (direction ? 6'd30 : 6'd32), "search result before the balance moved");
+            balance = 31.5;
+            `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after one failed verification")
+            check(done_rise - bias_rise > (CAL_CYCLES + PAIR_CYCLES) * PERIOD - 1.0
+                  && done_rise - bias_rise < (CAL_CYCLES + PAIR_CYCLES) * PERIOD + 1.0,
+                  $sformatf("one failed verification took %0.0f ns", done_rise - bias_rise));
+            check(trim == 6'd31 && done_rises - done_rises_before == 1, "trim after one failed verification");
+            if (done_rise - en_rise > cal_retry_time) cal_retry_time = done_rise - en_rise;
+            range_expected = 2'd1;
+            trim_expected = 6'd31;
+            code = 4'd15;
+            #3000;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            pulse(20000, 10000, 20000);
+            expect_phases(cath_before, anod_before, 1, 1, "pulse after one failed verification");
+            power_down();
+        end
+
+        // a pair whose readings contradict each other (the lower code reads the source
+        // stronger, the upper the sink) is never stepped: the search runs once more
+        $display("case: contradicting verification");
+        done_rises_before = done_rises;
+        searches_before = searches;
+        balance = 32.5;
+        rng = 2'd1;
+        @(posedge clk);
+        #137 en = 1'b1;
+        `WAIT_FOR(bias_on, 1'b1, 5000.0, "bias_on")
+        #((64 + SEARCH_CYCLES) * PERIOD + 500.0);
+        balance = 31.5;
+        #(18 * PERIOD);
+        balance = 33.5;
+        `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a contradicting verification")
+        check(done_rise - bias_rise > (CAL_CYCLES + SEARCH_CYCLES + PAIR_CYCLES) * PERIOD - 1.0
+              && done_rise - bias_rise < (CAL_CYCLES + SEARCH_CYCLES + PAIR_CYCLES) * PERIOD + 1.0,
+              $sformatf("contradicting verification: calibration took %0.0f ns", done_rise - bias_rise));
+        check(trim == 6'd33 && done_rises - done_rises_before == 1 && searches - searches_before == 1,
+              "trim after a contradicting verification");
+        power_down();
+
+        // balance exactly on a trim code with comparator noise: that code is a coin flip in
+        // every trial, yet each enable must calibrate in one pass to it or the code below
+        $display("case: balance on a trim step with noise");
+        balance = 31.0;
+        noise = 0.4;
+        rng = 2'd1;
+        for (int trial = 0; trial < 32; trial++) begin
+            done_rises_before = done_rises;
+            searches_before = searches;
+            @(posedge clk);
+            #137 en = 1'b1;
+            `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done with the balance on a step")
+            check(done_rises - done_rises_before == 1 && searches - searches_before == 1 && bias_on,
+                  "balance on a step did not calibrate in one pass");
+            check(trim == 6'd30 || trim == 6'd31, $sformatf("trim %0d with the balance at 31.0", trim));
+            if (done_rise - bias_rise > CAL_CYCLES * PERIOD + 1.0) begin
+                stepped_calibrations++;
+                check(done_rise - bias_rise < (CAL_CYCLES + PAIR_CYCLES) * PERIOD + 1.0,
+                      "calibration with the balance on a step took more than one step");
+                if (done_rise - en_rise > cal_retry_time) cal_retry_time = done_rise - en_rise;
+            end
+            power_down();
+        end
+        noise = 0.0;
+        $display("balance on a step: %0d of 32 calibrations stepped", stepped_calibrations);
+        check(stepped_calibrations > 0, "no calibration with the balance on a step needed a step");
+
+        // stuck comparator, with phases pulsed meanwhile: two searches, then the channel
+        // idles with the calibration current off until en falls
         $display("case: stuck comparator");
         for (int mode = STUCK_LOW; mode <= STUCK_HIGH; mode++) begin
             comp_mode = mode;
             done_rises_before = done_rises;
             searches_before = searches;
+            bias_rises_before = bias_rises;
             cath_before = cath_phases;
             anod_before = anod_phases;
             rng = 2'd2;
@@ -389,12 +563,54 @@ module tb_controller;
             train_on = 1'b0;
             #70000;
             check(done_rises == done_rises_before && !cal_done, "cal_done with a stuck comparator");
-            check(searches - searches_before == 3 && bias_on && cal_on, "searches with a stuck comparator");
+            check(searches - searches_before == 1 && bias_rises - bias_rises_before == 1,
+                  "searches with a stuck comparator");
+            check(!bias_on && !cal_on && !s_cal && !m_cal && !f_on && !m_on,
+                  "calibration current on after a refused calibration");
             expect_phases(cath_before, anod_before, 0, 0, "stuck comparator");
             power_down();
         end
         comp_mode = NORMAL;
 
+        // comparators that do not compare, counted over many enables
+        $display("case: random comparator");
+        comp_mode = RANDOM;
+        for (int trial = 0; trial < 640; trial++) begin
+            enable_once(accepted);
+            random_enables++;
+            if (accepted) random_accepts++;
+        end
+
+        $display("case: square-wave comparator");
+        comp_mode = SQUARE;
+        for (int period = 0; period < 9; period++) begin
+            case (period)
+                0: square_period = 2000.0;
+                1: square_period = 5000.0;
+                2: square_period = 8000.0;
+                3: square_period = 13000.0;
+                4: square_period = 16000.0;
+                5: square_period = 24000.0;
+                6: square_period = 36000.0;
+                7: square_period = 50000.0;
+                default: square_period = 100000.0;
+            endcase
+            for (int phase = 0; phase < 16; phase++) begin
+                square_phase = square_period * phase / 16.0 + 37.0;
+                enable_once(accepted);
+                square_enables++;
+                if (accepted) square_accepts++;
+            end
+        end
+
+        $display("case: stuck comparator, repeated enables");
+        for (int trial = 0; trial < 32; trial++) begin
+            comp_mode = (trial % 2) ? STUCK_HIGH : STUCK_LOW;
+            enable_once(accepted);
+            stuck_enables++;
+            if (accepted) stuck_accepts++;
+        end
+        comp_mode = NORMAL;
         // range 3 keeps the channel idle
         $display("case: range 3");
         rng = 2'd3;
@@ -419,7 +635,7 @@ module tb_controller;
         $display("case: en rising into a pulse train");
         for (int step = 0; step < 16; step++) begin
             power_on_reset();
-            target = 27.5;
+            balance = 27.5;
             rng = 2'd1;
             code = 4'd13;
             range_expected = 2'd1;
@@ -488,7 +704,7 @@ module tb_controller;
             #20000 ph_cath = 1'b0;
             #2000 en = 1'b0;
             rng = 2'd2;
-            target = 22.5;
+            balance = 22.5;
             code = 4'd3;
             if (where == 0) begin
                 #6000 en = 1'b1;
@@ -582,21 +798,27 @@ module tb_controller;
         ph_anod = 1'b1;
         #20000 ph_anod = 1'b0;
         expect_phases(cath_before, anod_before, 0, 0, "lone anodic phase");
+
+        // An anodic enable that overlaps the end of the cathodic one passes for the rest of
+        // its width, so both phases lose the overlap and stay equal.
         ph_cath = 1'b1;
         #10000 ph_anod = 1'b1;
         #1 check(!s_cath && !anod, "current with both enables high");
         #9999 ph_cath = 1'b0;
-        #1 check(!anod, "anodic phase passed on an enable that rose before it was owed");
+        #1 check(anod, "anodic phase dropped after overlapping enables");
         #9999 ph_anod = 1'b0;
         #1;
-        expect_phases(cath_before, anod_before, 1, 0, "enables overlapping");
-        check(f_on && m_on, "pulse closed without its anodic phase");
+        expect_phases(cath_before, anod_before, 1, 1, "enables overlapping");
+        check(anod_width - cath_width < 1.0 && cath_width - anod_width < 1.0,
+              $sformatf("overlapping enables: anodic %0.0f ns, cathodic %0.0f ns", anod_width, cath_width));
+        check(!f_on && !m_on, "pulse not closed by the overlapping anodic enable");
         #5000 ph_anod = 1'b1;
         #5000 ph_cath = 1'b1;
-        #1 check(!s_cath && !anod, "current with both enables high in the anodic phase");
+        #1 check(!s_cath && !anod, "current with both enables high in a lone anodic enable");
         #4999 ph_cath = 1'b0;
         #5000 ph_anod = 1'b0;
-        #1 check(!f_on && !m_on, "pulse not closed by its anodic phase");
+        #1 check(!f_on && !m_on, "pulse opened inside a lone anodic enable");
+        expect_phases(cath_before, anod_before, 1, 1, "cathodic enable inside an anodic one");
         #5000;
         strict = 1'b1;
         cath_before = cath_phases;
@@ -604,6 +826,96 @@ module tb_controller;
         pulse(20000, 10000, 20000);
         expect_phases(cath_before, anod_before, 1, 1, "pulse after overlapping enables");
         power_down();
+
+        // the ph_cath fall and the ph_anod rise in either order within a few ns
+        $display("case: phase edges racing");
+        calibrate(29.5, 2'd1, 29);
+        code = 4'd11;
+        #5000;
+        for (int lead = 0; lead < 4; lead++) begin
+            strict = 1'b0;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            for (int repeat_index = 0; repeat_index < 3; repeat_index++) begin
+                ph_cath = 1'b1;
+                case (lead)
+                    0: begin #20000 ph_cath = 1'b0; ph_anod = 1'b1; end
+                    1: begin #20000 ph_anod = 1'b1; ph_cath = 1'b0; end
+                    2: begin #19999 ph_anod = 1'b1; #1 ph_cath = 1'b0; end
+                    default: begin #19995 ph_anod = 1'b1; #5 ph_cath = 1'b0; end
+                endcase
+                #1 check(anod && !s_cath, $sformatf("anodic phase dropped, ph_anod %0d ns early", lead < 2 ? 0 : (lead == 2 ? 1 : 5)));
+                #(19999 - (lead < 2 ? 0 : (lead == 2 ? 1 : 5)));
+                ph_anod = 1'b0;
+                #1;
+                check(!f_on && !m_on && !anod, "pulse not closed after racing edges");
+                check(anod_width - cath_width < 1.0 && cath_width - anod_width < 1.0,
+                      $sformatf("racing edges: anodic %0.0f ns, cathodic %0.0f ns", anod_width, cath_width));
+                #9999;
+            end
+            expect_phases(cath_before, anod_before, 3, 3, "racing phase edges");
+        end
+        strict = 1'b1;
+        cath_before = cath_phases;
+        anod_before = anod_phases;
+        pulse(20000, 10000, 20000);
+        expect_phases(cath_before, anod_before, 1, 1, "pulse after racing edges");
+        power_down();
+
+        // a phase held past the timer, with the clock stopped: the pulse closes on chip
+        // and nothing passes until en falls and rises again
+        $display("case: held phase cut by its timer");
+        for (int held = 0; held < 3; held++) begin
+            calibrate(32.5, 2'd1, 32);
+            code = 4'd15;
+            #5000;
+            strict = 1'b0;
+            cuts_before = cuts;
+            cath_before = cath_phases;
+            anod_before = anod_phases;
+            if (held == 0) begin
+                ph_cath = 1'b1;
+                #5000 clock_run = 1'b0;
+                #395000;
+                check(!s_cath && !f_on && !m_on && !anod, "held cathodic phase not cut");
+                ph_cath = 1'b0;
+                #5000 ph_anod = 1'b1;
+                #20000 ph_anod = 1'b0;
+                expect_phases(cath_before, anod_before, 1, 0, "anodic phase passed after a cut");
+            end else begin
+                ph_cath = 1'b1;
+                #20000 ph_cath = 1'b0;
+                if (held == 2) en = 1'b0;
+                #5000 ph_anod = 1'b1;
+                #5000 clock_run = 1'b0;
+                #395000;
+                check(!anod && !f_on && !m_on && !s_cath, "held anodic phase not cut");
+                ph_anod = 1'b0;
+                expect_phases(cath_before, anod_before, 1, 1, "held anodic phase");
+            end
+            check(cuts - cuts_before == 1, "cut count");
+            #5000;
+            pulse(20000, 10000, 20000);
+            expect_phases(cath_before, anod_before, 1, held ? 1 : 0, "phase passed after a cut, clock stopped");
+            clock_run = 1'b1;
+            #10000;
+            check(!cal_done && !bias_on && !cal_on && !f_on && !m_on, "channel not idle after a cut");
+            pulse(20000, 10000, 20000);
+            if (held != 2) begin
+                bias_rises_before = bias_rises;
+                #50000;
+                check(bias_rises == bias_rises_before, "calibration restarted after a cut with en high");
+                expect_phases(cath_before, anod_before, 1, held ? 1 : 0, "phase passed after a cut, en high");
+                power_down();
+            end
+            strict = 1'b1;
+            calibrate(24.5, 2'd1, 24);
+            code = 4'd9;
+            #3000;
+            pulse(20000, 10000, 20000);
+            expect_phases(cath_before, anod_before, 2, held ? 2 : 1, "pulse after en toggled");
+            power_down();
+        end
 
         // por_n asserted while a phase is owed
         $display("case: reset during a pulse");
@@ -625,9 +937,25 @@ module tb_controller;
         `WAIT_FOR(cal_done, 1'b1, 300000.0, "calibration after a reset with en high")
         power_down();
 
+        check(random_enables >= 640 && random_accepts * 64 <= random_enables,
+              $sformatf("random comparator accepted %0d times in %0d enables", random_accepts, random_enables));
+        check(square_accepts == 0, "square-wave comparator accepted");
+        check(stuck_accepts == 0, "stuck comparator accepted");
+        check(cal_retry_time > 0.0 && cal_retry_time <= 300000.0, "calibration with one failed verification over 300 us");
+
         $display("bench complete");
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown_seen));
+        $display("random_enables = %0d", random_enables);
+        $display("random_accepts = %0d", random_accepts);
+        $display("random_accepts_per_64 = %0.3f", 64.0 * random_accepts / random_enables);
+        $display("square_enables = %0d", square_enables);
+        $display("square_accepts = %0d", square_accepts);
+        $display("stuck_enables = %0d", stuck_enables);
+        $display("stuck_accepts = %0d", stuck_accepts);
+        $display("cal_us = %0.1f", cal_time / 1000.0);
+        $display("cal_retry_us = %0.1f", cal_retry_time / 1000.0);
+        $display("cut_charge_phase_us = %0.1f", longest_phase / 1000.0);
         $finish;
     end
 
