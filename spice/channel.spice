@@ -5,7 +5,7 @@
 
 * POWER-ON RESET AND CONTROLLER
 xpor VDD18 VSS POR_N por
-xctl VDD18 VSS CLK POR_N EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 PH_CATH PH_ANOD COMP
+xctl VDD18 VSS CLK POR_N EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 PH_CATH PH_ANOD COMP VSS VSS
 + CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + SEL_A3 SEL_A2 SEL_A1 SEL_A0 SEL_B3 SEL_B2 SEL_B1 SEL_B0 SEL_C3 SEL_C2 SEL_C1 SEL_C0
 + S_CATH18 S_CAL18 F_ON18 M_ON18 ANOD18 M_CAL18 HALF18 INT_RST18 BIAS_ON18 CAL_ON18 controller_io

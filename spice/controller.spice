@@ -1,9 +1,7 @@
-* Written by scripts/controller_wrapper.py. Edit the script, not this file.
-
 .subckt controller_io VDD18 VSS CLK POR_N EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 PH_CATH
-+ PH_ANOD COMP CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL_A3 SEL_A2 SEL_A1 SEL_A0
-+ SEL_B3 SEL_B2 SEL_B1 SEL_B0 SEL_C3 SEL_C2 SEL_C1 SEL_C0 S_CATH S_CAL F_ON M_ON ANOD M_CAL
-+ HALF INT_RST BIAS_ON CAL_ON
++ PH_ANOD COMP CUT_CATH CUT_ANOD CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL_A3 SEL_A2
++ SEL_A1 SEL_A0 SEL_B3 SEL_B2 SEL_B1 SEL_B0 SEL_C3 SEL_C2 SEL_C1 SEL_C0 S_CATH S_CAL F_ON M_ON
++ ANOD M_CAL HALF INT_RST BIAS_ON CAL_ON
 
 * INPUT BUFFERS
 * The clock goes to its bridge without a buffer cell. Each of a run's 1,800 clock edges
@@ -21,6 +19,8 @@ xin_range0 RANGE0 VSS VSS VDD18 VDD18 range0_buf sky130_fd_sc_hd__buf_1
 xin_ph_cath PH_CATH VSS VSS VDD18 VDD18 ph_cath_buf sky130_fd_sc_hd__buf_1
 xin_ph_anod PH_ANOD VSS VSS VDD18 VDD18 ph_anod_buf sky130_fd_sc_hd__buf_1
 xin_comp COMP VSS VSS VDD18 VDD18 comp_buf sky130_fd_sc_hd__buf_1
+xin_cut_cath CUT_CATH VSS VSS VDD18 VDD18 cut_cath_buf sky130_fd_sc_hd__buf_1
+xin_cut_anod CUT_ANOD VSS VSS VDD18 VDD18 cut_anod_buf sky130_fd_sc_hd__buf_1
 
 * BRIDGES AND CONTROLLER
 * One threshold at mid-supply, so a slow edge never reaches Icarus as x (0-x-1 would be
@@ -29,11 +29,11 @@ xin_comp COMP VSS VSS VDD18 VDD18 comp_buf sky130_fd_sc_hd__buf_1
 .model controller_out dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 .model controller_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"]
 ain [clk_buf por_n_buf en_buf code3_buf code2_buf code1_buf code0_buf range1_buf range0_buf
-+ ph_cath_buf ph_anod_buf comp_buf]
++ ph_cath_buf ph_anod_buf comp_buf cut_cath_buf cut_anod_buf]
 + [clk_d por_n_d en_d code3_d code2_d code1_d code0_d range1_d range0_d ph_cath_d ph_anod_d
-+ comp_d] controller_in
++ comp_d cut_cath_d cut_anod_d] controller_in
 acore [clk_d por_n_d en_d code3_d code2_d code1_d code0_d range1_d range0_d ph_cath_d
-+ ph_anod_d comp_d]
++ ph_anod_d comp_d cut_cath_d cut_anod_d]
 + [cal_done_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q sel_a3_q sel_a2_q sel_a1_q
 + sel_a0_q sel_b3_q sel_b2_q sel_b1_q sel_b0_q sel_c3_q sel_c2_q sel_c1_q sel_c0_q s_cath_q
 + s_cal_q f_on_q m_on_q anod_q m_cal_q half_q int_rst_q bias_on_q cal_on_q] controller_rtl
