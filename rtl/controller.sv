@@ -36,7 +36,7 @@ module controller (
     localparam logic [2:0] CHECK  = 3'd4;  // short trials at the end codes, whose signs are known
     localparam logic [2:0] ARMED  = 3'd5;
     localparam logic [2:0] DRAIN  = 3'd6;  // enable gone, an owed phase may still pass
-    localparam logic [2:0] LOCKED = 3'd7;  // calibration refused or phase cut; waits for en low
+    localparam logic [2:0] LOCKED = 3'd7;  // calibration refused or phase cut, waits for en low
 
     localparam logic [5:0] SETTLE_LAST       = 6'd63;  // the DAC gate line takes about 45 us to come up
     localparam logic [5:0] RESET_LAST        = 6'd3;
