@@ -4,7 +4,7 @@
 module tb_controller;
 
     localparam real PERIOD = 1000.0;
-    localparam real T_MAX = 150000.0;       // phase timer of the model, shortest datasheet value
+    localparam real T_MAX = 150000.0;       // phase timer model, the short end of its planned range
     localparam int  CAL_CYCLES = 256;       // settle 64, search 6 x 18, pair 2 x 18, check 6 x 8
     localparam int  PAIR_CYCLES = 36;
     localparam int  SEARCH_CYCLES = 108;
@@ -380,7 +380,7 @@ module tb_controller;
 
     // CASES
     int      cath_before, anod_before, bias_falls_before, bias_rises_before, done_rises_before;
-    int      searches_before, cuts_before;
+    int      searches_before, cuts_before, early;
     realtime mark, cal_time, cal_retry_time;
     logic    accepted;
     int      random_enables = 0, random_accepts = 0;
@@ -832,21 +832,23 @@ module tb_controller;
         calibrate(29.5, 2'd1, 29);
         code = 4'd11;
         #5000;
+        // lead 0 and 1: zero gap in both statement orders, 2 and 3: ph_anod 1 and 5 ns early
         for (int lead = 0; lead < 4; lead++) begin
+            early = (lead < 2) ? 0 : ((lead == 2) ? 1 : 5);
             strict = 1'b0;
             cath_before = cath_phases;
             anod_before = anod_phases;
             for (int repeat_index = 0; repeat_index < 3; repeat_index++) begin
                 ph_cath = 1'b1;
-                case (lead)
-                    0: begin #20000 ph_cath = 1'b0; ph_anod = 1'b1; end
-                    1: begin #20000 ph_anod = 1'b1; ph_cath = 1'b0; end
-                    2: begin #19999 ph_anod = 1'b1; #1 ph_cath = 1'b0; end
-                    default: begin #19995 ph_anod = 1'b1; #5 ph_cath = 1'b0; end
-                endcase
-                #1 check(anod && !s_cath, $sformatf("anodic phase dropped, ph_anod %0d ns early", lead < 2 ? 0 : (lead == 2 ? 1 : 5)));
-                #(19999 - (lead < 2 ? 0 : (lead == 2 ? 1 : 5)));
-                ph_anod = 1'b0;
+                if (lead == 0) begin
+                    #20000 ph_cath = 1'b0;
+                    ph_anod = 1'b1;
+                end else begin
+                    #(20000 - early) ph_anod = 1'b1;
+                    #(early) ph_cath = 1'b0;
+                end
+                #1 check(anod && !s_cath, $sformatf("anodic phase dropped, ph_anod %0d ns early", early));
+                #(19999 - early) ph_anod = 1'b0;
                 #1;
                 check(!f_on && !m_on && !anod, "pulse not closed after racing edges");
                 check(anod_width - cath_width < 1.0 && cath_width - anod_width < 1.0,
