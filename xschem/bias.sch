@@ -4,188 +4,255 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/xschem_from_list.py from xschem/lists/bias.list. Edit the list, not this file.} -400 -1450 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -1170 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -1140 0 0 {name=p3 lab=IBIAS}
-C {devices/ipin.sym} -400 -1110 0 0 {name=p4 lab=BIAS_ON}
-C {devices/ipin.sym} -400 -1080 0 0 {name=p5 lab=BIAS_ON_B}
-C {devices/ipin.sym} -400 -1050 0 0 {name=p6 lab=CAL_ON}
-C {devices/ipin.sym} -400 -1020 0 0 {name=p7 lab=CAL_ON_B}
-C {devices/opin.sym} -400 -990 0 0 {name=p8 lab=IREF}
-C {devices/opin.sym} -400 -960 0 0 {name=p9 lab=IBN_DAC}
-C {devices/opin.sym} -400 -930 0 0 {name=p10 lab=IBP_MIR}
-C {devices/opin.sym} -400 -900 0 0 {name=p11 lab=IB_INT}
-C {devices/opin.sym} -400 -870 0 0 {name=p12 lab=IB_CMP}
-T {NMOS REFERENCE AND SINK} -40 -1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -1100 0 0 {name=MNC0[1:0] W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -1130 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -20 -1100 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 -1070 0 1 {name=l3 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 20 -1100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {cascode diode, sets VCASN} 60 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -880 0 0 {name=MN0[1:0] W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -910 0 1 {name=l5 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} -20 -880 0 0 {name=l6 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 20 -850 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -880 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {2 units of 0.5 uA, Vov 0.2 V} 60 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -660 0 0 {name=MNC1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -690 0 1 {name=l9 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} -20 -660 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 -630 0 1 {name=l11 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 20 -660 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {cascode, 1 unit density} 60 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -440 0 0 {name=MN1 W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l13 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} -20 -440 0 0 {name=l14 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 20 -410 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -440 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {1 unit, feeds the PMOS reference} 60 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -220 0 0 {name=MNC2[1:0] W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l17 sig_type=std_logic lab=IBP_MIR}
-C {devices/lab_pin.sym} -20 -220 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 -190 0 1 {name=l19 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {cascode, holds ratio to 2 V drain} 60 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN2[1:0] W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {2 units, 1 uA sunk} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MNOFF0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=BIAS_ON_B}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {takes bench current when down} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 440 0 0 {name=MNOFF1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l29 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l30 sig_type=std_logic lab=BIAS_ON_B}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {grounds mirror gates when down} 60 480 0 0 0.2 0.2 {}
-T {PMOS REFERENCE AND SOURCES} 260 -1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -1100 0 0 {name=MP0 W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -1070 0 1 {name=l33 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 280 -1100 0 0 {name=l34 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -1130 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -1100 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {1 unit of 0.5 uA, sigma 1 %} 360 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -880 0 0 {name=MPC0 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -850 0 1 {name=l37 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 280 -880 0 0 {name=l38 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 320 -910 0 1 {name=l39 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -880 0 1 {name=l40 sig_type=std_logic lab=PB}
-T {cascode diode in own well, sets VCASP} 360 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -660 0 0 {name=MP1[7:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -630 0 1 {name=l41 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 280 -660 0 0 {name=l42 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -690 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -660 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {8 units, 4 uA} 360 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -440 0 0 {name=MPC1[7:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -410 0 1 {name=l45 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 280 -440 0 0 {name=l46 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 320 -470 0 1 {name=l47 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 320 -440 0 1 {name=l48 sig_type=std_logic lab=P1}
-T {cascode in own well, 8 units density} 360 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -220 0 0 {name=MP2[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -190 0 1 {name=l49 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 280 -220 0 0 {name=l50 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -250 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -220 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {2 units, 1 uA} 360 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MPC2[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l53 sig_type=std_logic lab=IBN_DAC}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l54 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l55 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l56 sig_type=std_logic lab=P2}
-T {cascode in own well, 2 units density} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 220 0 0 {name=MP3[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 250 0 1 {name=l57 sig_type=std_logic lab=P3}
-C {devices/lab_pin.sym} 280 220 0 0 {name=l58 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 190 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 220 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {2 units, 1 uA} 360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 440 0 0 {name=MPC3[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 470 0 1 {name=l61 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l62 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 320 410 0 1 {name=l63 sig_type=std_logic lab=P3}
-C {devices/lab_pin.sym} 320 440 0 1 {name=l64 sig_type=std_logic lab=P3}
-T {cascode in own well, 2 units density} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 660 0 0 {name=MNS3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 630 0 1 {name=l65 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l66 sig_type=std_logic lab=CAL_ON}
-C {devices/lab_pin.sym} 320 690 0 1 {name=l67 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 320 660 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {series switch, Vgs 4 V} 360 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 880 0 0 {name=MP4[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 910 0 1 {name=l69 sig_type=std_logic lab=P4}
-C {devices/lab_pin.sym} 280 880 0 0 {name=l70 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 850 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 880 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {2 units, 1 uA} 360 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1100 0 0 {name=MPC4[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -1070 0 1 {name=l73 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 580 -1100 0 0 {name=l74 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 620 -1130 0 1 {name=l75 sig_type=std_logic lab=P4}
-C {devices/lab_pin.sym} 620 -1100 0 1 {name=l76 sig_type=std_logic lab=P4}
-T {cascode in own well, 2 units density} 660 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -880 0 0 {name=MNS4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -910 0 1 {name=l77 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 580 -880 0 0 {name=l78 sig_type=std_logic lab=CAL_ON}
-C {devices/lab_pin.sym} 620 -850 0 1 {name=l79 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 620 -880 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {series switch, Vgs 4 V} 660 -840 0 0 0.2 0.2 {}
-T {POWER-DOWN} 860 -1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -1100 0 0 {name=MND3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -1130 0 1 {name=l81 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 880 -1100 0 0 {name=l82 sig_type=std_logic lab=CAL_ON_B}
-C {devices/lab_pin.sym} 920 -1070 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {holds integrator bias at 0 V} 960 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -880 0 0 {name=MND4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -910 0 1 {name=l85 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 880 -880 0 0 {name=l86 sig_type=std_logic lab=CAL_ON_B}
-C {devices/lab_pin.sym} 920 -850 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -880 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {holds comparator bias at 0 V} 960 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -660 0 0 {name=MPOFF0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -630 0 1 {name=l89 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 880 -660 0 0 {name=l90 sig_type=std_logic lab=BIAS_ON}
-C {devices/lab_pin.sym} 920 -690 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -660 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {lifts mirror gates when down} 960 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -440 0 0 {name=MPOFF1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -410 0 1 {name=l93 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 880 -440 0 0 {name=l94 sig_type=std_logic lab=BIAS_ON}
-C {devices/lab_pin.sym} 920 -470 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -440 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {lifts cascode gates when down} 960 -400 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1160 -1220 0 0 0.4 0.4 {}
-C {devices/capa.sym} 1200 -1100 0 0 {name=CW_IBIAS m=1 value=50f}
-C {devices/lab_pin.sym} 1200 -1130 0 1 {name=l97 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1200 -1070 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {pad route estimate} 1260 -1060 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -880 0 0 {name=CW_IREF m=1 value=100f}
-C {devices/lab_pin.sym} 1200 -910 0 1 {name=l99 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1200 -850 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {route to DAC reference estimate} 1260 -840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -660 0 0 {name=CW_IBN m=1 value=100f}
-C {devices/lab_pin.sym} 1200 -690 0 1 {name=l101 sig_type=std_logic lab=IBN_DAC}
-C {devices/lab_pin.sym} 1200 -630 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {route to DAC estimate} 1260 -620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -440 0 0 {name=CW_IBP m=1 value=100f}
-C {devices/lab_pin.sym} 1200 -470 0 1 {name=l103 sig_type=std_logic lab=IBP_MIR}
-C {devices/lab_pin.sym} 1200 -410 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {route to source mirror estimate} 1260 -400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -220 0 0 {name=CW_IBINT m=1 value=50f}
-C {devices/lab_pin.sym} 1200 -250 0 1 {name=l105 sig_type=std_logic lab=IB_INT}
-C {devices/lab_pin.sym} 1200 -190 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {route to integrator estimate} 1260 -180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=CW_IBCMP m=1 value=50f}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l107 sig_type=std_logic lab=IB_CMP}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {route to comparator estimate} 1260 40 0 0 0.2 0.2 {}
+T {PMOS REFERENCE AND SOURCES} 160 -980 0 0 0.4 0.4 {}
+T {NMOS REFERENCE AND SINK} -20 -440 0 0 0.4 0.4 {}
+T {POWER-DOWN} -300 -980 0 0 0.4 0.4 {}
+T {CALIBRATION SWITCHES} 1000 -560 0 0 0.4 0.4 {}
+T {cascode diode,
+sets the NMOS
+cascode gates} 50 -330 0 0 0.2 0.2 {}
+T {two 0.5 uA units,
+Vov 0.2 V} 50 -70 0 0 0.2 0.2 {}
+T {cascode at unit
+density} 250 -330 0 0 0.2 0.2 {}
+T {one unit, feeds
+the PMOS reference} 250 -70 0 0 0.2 0.2 {}
+T {cascode, holds the
+ratio at a 2 V drain} 450 -270 0 0 0.2 0.2 {}
+T {two units,
+sinks 1 uA} 450 -70 0 0 0.2 0.2 {}
+T {one 0.5 uA unit} 250 -850 0 0 0.2 0.2 {}
+T {cascode diode in its
+own well, sets the
+PMOS cascode gates} 250 -620 0 0 0.2 0.2 {}
+T {eight units, 4 uA} 650 -850 0 0 0.2 0.2 {}
+T {cascode in its own
+well, eight units} 650 -620 0 0 0.2 0.2 {}
+T {two units, 1 uA} 850 -850 0 0 0.2 0.2 {}
+T {cascode in its own
+well, two units} 850 -620 0 0 0.2 0.2 {}
+T {two units, 1 uA} 1110 -850 0 0 0.2 0.2 {}
+T {cascode, two units} 1110 -620 0 0 0.2 0.2 {}
+T {two units, 1 uA} 1350 -850 0 0 0.2 0.2 {}
+T {cascode, two units} 1350 -620 0 0 0.2 0.2 {}
+T {series switch,
+Vgs 4 V} 1110 -510 0 0 0.2 0.2 {}
+T {series switch,
+Vgs 4 V} 1350 -510 0 0 0.2 0.2 {}
+T {holds the integrator
+bias at 0 V} 1110 -290 0 0 0.2 0.2 {}
+T {holds the comparator
+bias at 0 V} 1350 -290 0 0 0.2 0.2 {}
+T {lifts the mirror
+gates when down} 100 -780 0 0 0.2 0.2 {}
+T {lifts the cascode
+gates when down} -300 -760 0 0 0.2 0.2 {}
+T {takes the bench
+current when down} -300 -40 0 0 0.2 0.2 {}
+T {grounds the mirror
+gates when down} -180 -40 0 0 0.2 0.2 {}
+T {pad route, estimate} -260 -290 0 0 0.2 0.2 {}
+T {routes to the DAC
+reference and the DAC,
+estimates} 640 -470 0 0 0.2 0.2 {}
+T {route to the source
+mirror, estimate} 490 -230 0 0 0.2 0.2 {}
+T {routes to the integrator
+and comparator, estimates} 1160 -200 0 0 0.2 0.2 {}
+N -300 0 1420 0 {lab=VSS}
+N -100 -880 1360 -880 {lab=VDD}
+N -280 -340 20 -340 {lab=IBIAS}
+N 20 -290 20 -340 {lab=IBIAS}
+N -20 -340 -20 -260 {lab=IBIAS}
+N -20 -260 -20 -200 {lab=IBIAS}
+N -20 -200 380 -200 {lab=IBIAS}
+N 180 -260 180 -200 {lab=IBIAS}
+N 380 -260 380 -200 {lab=IBIAS}
+N 20 -230 20 -110 {lab=NB}
+N -120 -140 -20 -140 {lab=NB}
+N -20 -140 20 -140 {lab=NB}
+N 20 -140 380 -140 {lab=NB}
+N -20 -80 -20 -140 {lab=NB}
+N 180 -80 180 -140 {lab=NB}
+N 380 -80 380 -140 {lab=NB}
+N 220 -230 220 -110 {lab=N1}
+N 420 -230 420 -110 {lab=N2}
+N 20 -50 20 0 {lab=VSS}
+N 220 -50 220 0 {lab=VSS}
+N 420 -50 420 0 {lab=VSS}
+N 20 -260 40 -260 {lab=VSS}
+N 40 -260 40 0 {lab=VSS}
+N 20 -80 40 -80 {lab=VSS}
+N 220 -260 240 -260 {lab=VSS}
+N 240 -260 240 0 {lab=VSS}
+N 220 -80 240 -80 {lab=VSS}
+N 420 -260 440 -260 {lab=VSS}
+N 440 -260 440 0 {lab=VSS}
+N 420 -80 440 -80 {lab=VSS}
+N 420 -290 420 -320 {lab=IBP_MIR}
+N 420 -320 500 -320 {lab=IBP_MIR}
+N 470 -260 470 0 {lab=VSS}
+N -180 -280 -180 -260 {lab=VSS}
+N -240 -110 -240 -340 {lab=IBIAS}
+N -240 -50 -240 0 {lab=VSS}
+N -240 -80 -220 -80 {lab=VSS}
+N -220 -80 -220 0 {lab=VSS}
+N -280 -80 -300 -80 {lab=BIAS_ON_B}
+N -120 -110 -120 -140 {lab=NB}
+N -120 -50 -120 0 {lab=VSS}
+N -120 -80 -100 -80 {lab=VSS}
+N -100 -80 -100 0 {lab=VSS}
+N -160 -80 -180 -80 {lab=BIAS_ON_B}
+N 220 -610 220 -290 {lab=PC}
+N 180 -640 180 -580 {lab=PC}
+N 180 -580 220 -580 {lab=PC}
+N 180 -640 180 -700 {lab=PC}
+N -40 -700 180 -700 {lab=PC}
+N 180 -700 1280 -700 {lab=PC}
+N 580 -640 580 -700 {lab=PC}
+N 780 -640 780 -700 {lab=PC}
+N 1040 -640 1040 -700 {lab=PC}
+N 1280 -640 1280 -700 {lab=PC}
+N 220 -770 220 -670 {lab=PB}
+N 180 -800 180 -740 {lab=PB}
+N 180 -740 220 -740 {lab=PB}
+N 220 -740 1280 -740 {lab=PB}
+N 80 -770 80 -740 {lab=PB}
+N 80 -740 180 -740 {lab=PB}
+N 580 -800 580 -740 {lab=PB}
+N 780 -800 780 -740 {lab=PB}
+N 1040 -800 1040 -740 {lab=PB}
+N 1280 -800 1280 -740 {lab=PB}
+N 220 -640 240 -640 {lab=PB}
+N 240 -640 240 -680 {lab=PB}
+N 240 -680 220 -680 {lab=PB}
+N 620 -770 620 -670 {lab=P1}
+N 620 -640 640 -640 {lab=P1}
+N 640 -640 640 -680 {lab=P1}
+N 640 -680 620 -680 {lab=P1}
+N 820 -770 820 -670 {lab=P2}
+N 820 -640 840 -640 {lab=P2}
+N 840 -640 840 -680 {lab=P2}
+N 840 -680 820 -680 {lab=P2}
+N 1080 -770 1080 -670 {lab=P3}
+N 1080 -640 1100 -640 {lab=P3}
+N 1100 -640 1100 -680 {lab=P3}
+N 1100 -680 1080 -680 {lab=P3}
+N 1320 -770 1320 -670 {lab=P4}
+N 1320 -640 1340 -640 {lab=P4}
+N 1340 -640 1340 -680 {lab=P4}
+N 1340 -680 1320 -680 {lab=P4}
+N 220 -830 220 -880 {lab=VDD}
+N 220 -800 240 -800 {lab=VDD}
+N 240 -800 240 -880 {lab=VDD}
+N 620 -830 620 -880 {lab=VDD}
+N 620 -800 640 -800 {lab=VDD}
+N 640 -800 640 -880 {lab=VDD}
+N 820 -830 820 -880 {lab=VDD}
+N 820 -800 840 -800 {lab=VDD}
+N 840 -800 840 -880 {lab=VDD}
+N 1080 -830 1080 -880 {lab=VDD}
+N 1080 -800 1100 -800 {lab=VDD}
+N 1100 -800 1100 -880 {lab=VDD}
+N 1320 -830 1320 -880 {lab=VDD}
+N 1320 -800 1340 -800 {lab=VDD}
+N 1340 -800 1340 -880 {lab=VDD}
+N 80 -830 80 -880 {lab=VDD}
+N 80 -800 100 -800 {lab=VDD}
+N 100 -800 100 -880 {lab=VDD}
+N 40 -800 20 -800 {lab=BIAS_ON}
+N -40 -770 -40 -700 {lab=PC}
+N -40 -830 -40 -880 {lab=VDD}
+N -40 -800 -20 -800 {lab=VDD}
+N -20 -800 -20 -880 {lab=VDD}
+N -80 -800 -100 -800 {lab=BIAS_ON}
+N 620 -610 620 -540 {lab=IREF}
+N 620 -540 720 -540 {lab=IREF}
+N 680 -480 680 -460 {lab=VSS}
+N 820 -610 820 -540 {lab=IBN_DAC}
+N 820 -540 920 -540 {lab=IBN_DAC}
+N 880 -480 880 -460 {lab=VSS}
+N 1080 -610 1080 -510 {lab=Q3}
+N 1080 -450 1080 -330 {lab=IB_INT}
+N 1080 -270 1080 0 {lab=VSS}
+N 1080 -480 1100 -480 {lab=VSS}
+N 1100 -480 1100 0 {lab=VSS}
+N 1080 -300 1100 -300 {lab=VSS}
+N 1080 -390 1180 -390 {lab=IB_INT}
+N 1140 -330 1140 0 {lab=VSS}
+N 1040 -480 1020 -480 {lab=CAL_ON}
+N 1040 -300 1020 -300 {lab=CAL_ON_B}
+N 1320 -610 1320 -510 {lab=Q4}
+N 1320 -450 1320 -330 {lab=IB_CMP}
+N 1320 -270 1320 0 {lab=VSS}
+N 1320 -480 1340 -480 {lab=VSS}
+N 1340 -480 1340 0 {lab=VSS}
+N 1320 -300 1340 -300 {lab=VSS}
+N 1320 -390 1420 -390 {lab=IB_CMP}
+N 1380 -330 1380 0 {lab=VSS}
+N 1280 -480 1260 -480 {lab=CAL_ON}
+N 1280 -300 1260 -300 {lab=CAL_ON_B}
+C {devices/iopin.sym} -100 -880 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -300 0 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -280 -340 0 0 {name=p3 lab=IBIAS}
+C {devices/ipin.sym} -280 -620 0 0 {name=p4 lab=BIAS_ON}
+C {devices/ipin.sym} -280 -580 0 0 {name=p5 lab=BIAS_ON_B}
+C {devices/ipin.sym} -280 -540 0 0 {name=p6 lab=CAL_ON}
+C {devices/ipin.sym} -280 -500 0 0 {name=p7 lab=CAL_ON_B}
+C {devices/opin.sym} 720 -540 0 0 {name=p8 lab=IREF}
+C {devices/opin.sym} 920 -540 0 0 {name=p9 lab=IBN_DAC}
+C {devices/opin.sym} 500 -320 0 0 {name=p10 lab=IBP_MIR}
+C {devices/opin.sym} 1180 -390 0 0 {name=p11 lab=IB_INT}
+C {devices/opin.sym} 1420 -390 0 0 {name=p12 lab=IB_CMP}
+C {devices/lab_pin.sym} -300 -80 0 0 {name=l1 lab=BIAS_ON_B}
+C {devices/lab_pin.sym} -180 -80 0 0 {name=l2 lab=BIAS_ON_B}
+C {devices/lab_pin.sym} 20 -800 0 0 {name=l3 lab=BIAS_ON}
+C {devices/lab_pin.sym} -100 -800 0 0 {name=l4 lab=BIAS_ON}
+C {devices/lab_pin.sym} -180 -260 0 0 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 680 -460 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 880 -460 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 1020 -480 0 0 {name=l8 lab=CAL_ON}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l9 lab=CAL_ON_B}
+C {devices/lab_pin.sym} 1260 -480 0 0 {name=l10 lab=CAL_ON}
+C {devices/lab_pin.sym} 1260 -300 0 0 {name=l11 lab=CAL_ON_B}
+C {devices/lab_wire.sym} 20 -180 0 0 {name=l12 lab=NB}
+C {devices/lab_wire.sym} 220 -170 0 0 {name=l13 lab=N1}
+C {devices/lab_wire.sym} 420 -170 0 0 {name=l14 lab=N2}
+C {devices/lab_wire.sym} 220 -460 0 0 {name=l15 lab=PC}
+C {devices/lab_wire.sym} 220 -720 0 0 {name=l16 lab=PB}
+C {devices/lab_wire.sym} 620 -720 0 0 {name=l17 lab=P1}
+C {devices/lab_wire.sym} 820 -720 0 0 {name=l18 lab=P2}
+C {devices/lab_wire.sym} 1080 -720 0 0 {name=l19 lab=P3}
+C {devices/lab_wire.sym} 1320 -720 0 0 {name=l20 lab=P4}
+C {devices/lab_wire.sym} 1080 -560 0 0 {name=l21 lab=Q3}
+C {devices/lab_wire.sym} 1320 -560 0 0 {name=l22 lab=Q4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -260 0 0 {name=MNC0[1:0] W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -80 0 0 {name=MN0[1:0] W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -260 0 0 {name=MNC1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -80 0 0 {name=MN1 W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -260 0 0 {name=MNC2[1:0] W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=MN2[1:0] W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/capa.sym} 470 -290 0 0 {name=CW_IBP m=1 value=100f}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -260 -80 0 0 {name=MNOFF0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -140 -80 0 0 {name=MNOFF1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/capa.sym} -180 -310 0 0 {name=CW_IBIAS m=1 value=50f}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -800 0 0 {name=MP0 W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -640 0 0 {name=MPC0 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -800 0 0 {name=MP1[7:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -640 0 0 {name=MPC1[7:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/capa.sym} 680 -510 0 0 {name=CW_IREF m=1 value=100f}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -800 0 0 {name=MP2[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -640 0 0 {name=MPC2[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/capa.sym} 880 -510 0 0 {name=CW_IBN m=1 value=100f}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 -800 0 0 {name=MP3[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1060 -640 0 0 {name=MPC3[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -480 0 0 {name=MNS3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -300 0 0 {name=MND3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/capa.sym} 1140 -360 0 0 {name=CW_IBINT m=1 value=50f}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -800 0 0 {name=MP4[1:0] W=4 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -640 0 0 {name=MPC4[1:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -480 0 0 {name=MNS4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MND4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/capa.sym} 1380 -360 0 0 {name=CW_IBCMP m=1 value=50f}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -800 0 0 {name=MPOFF0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -60 -800 0 0 {name=MPOFF1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
