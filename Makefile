@@ -58,9 +58,5 @@ check: all test
 # SCHEMATICS WRITTEN FROM DEVICE LISTS
 .PHONY: schematics
 schematics:
-	for list in xschem/lists/*.list; do \
-	  name=$$(basename $$list .list); \
-	  python3 scripts/xschem_from_list.py $$list xschem/$$name.sch xschem/$$name.sym; \
-	done
 	python3 scripts/controller_wrapper.py spice/controller.spice
 	for script in gen_sink gen_mirror gen_benches; do python3 scripts/core/$$script.py . >/dev/null; done
