@@ -50,24 +50,31 @@ VIBP ibp_mir 0 {vdd-1.2}
 * The DAC difference current (in uA, positive sinks from CALN) with the compliance of a
 * cascoded sink near VSS and of the source mirror near VDD. It keeps flowing while the
 * reset is closed, as in calibration.
-CW_CALN caln 0 2p  $ estimate: sink and mirror calibration switches and cascode drains
+* The calibration switches of the DAC and the mirror with their cascode drains, and the
+* top-level route from them to the integrator.
+.param cal_switches = 0.8p cal_route = 100f
+CSW_CALN caln 0 {cal_switches}
+CW_CALN caln 0 {cal_route}
 VDIFF diff 0 dc 0 pwl(0 1 16u 1 16.01u -1 32u -1 32.01u 20 48u 20 52u 20 52.01u -20)
 BDAC caln 0 i = 1e-6 * v(diff) * (v(diff) > 0 ? tanh(max(v(caln), 0) / 0.2) : tanh(max({vdd} - v(caln), 0) / 0.2))
 
 * LOOP BREAK
 * Tian probe across the metal strap between CALN and the op-amp input. RDC closes the loop
-* at DC only (its corner with Cint is 0.03 Hz), so the operating point has the reset open.
+* at DC only (its corner with Cint is 0.03 Hz), so an operating point can be had with the
+* reset open. The loop is measured with the reset open and again with it closed, and the
+* worse margin is the figure.
 VPROBE xint.amp_inn caln dc 0 ac 0
 IPROBE 0 xint.amp_inn dc 0 ac 0
 RDC intout caln 1e12
 
 .csparam supply = {vdd}
+.csparam caln_load = {cal_switches + cal_route}
 
 .control
 set num_threads=1
 save v(caln) v(intout) v(vref) v(xint.amp_inn) i(vprobe) i(vmbias) i(vmint) i(vmcmp) i(vmcmp18) v(comp) v(rst)
 
-* LOOP GAIN
+* LOOP GAIN, RESET OPEN
 op
 alter vprobe acmag = 1
 ac dec 40 100 1g
@@ -80,14 +87,48 @@ let ti = -current / (current + 1)
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
-meas ac unity_hz when loop_db = 0 fall = 1
-meas ac unity_deg find loop_deg at = unity_hz
-meas ac dc_gain_db find loop_db at = 1e3
-let phase_margin = 180 + unity_deg
-let unity_mhz = unity_hz / 1e6
+meas ac open_unity_hz when loop_db = 0 fall = 1
+meas ac open_unity_deg find loop_deg at = open_unity_hz
+meas ac open_gain_db find loop_db at = 1e3
+let margin = 180 + open_unity_deg
+let unity_mhz = open_unity_hz / 1e6
+set margin_open = "$&margin"
+set unity_open = "$&unity_mhz"
+set gain_open = "$&open_gain_db"
+alter iprobe acmag = 0
+
+* LOOP GAIN, RESET CLOSED
+alter vrst dc = $&supply
+alter vrstb dc = 0
+op
+alter vprobe acmag = 1
+ac dec 40 100 1g
+let tv = -v(caln) / v(xint.amp_inn)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 1g
+let current = -i(vprobe)
+let ti = -current / (current + 1)
+let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac closed_unity_hz when loop_db = 0 fall = 1
+meas ac closed_unity_deg find loop_deg at = closed_unity_hz
+meas ac closed_gain_db find loop_db at = 1e3
+let margin_closed = 180 + closed_unity_deg
+let margin_open = $margin_open
+let phase_margin = (margin_open + margin_closed - abs(margin_open - margin_closed)) / 2
+let closed_mhz = closed_unity_hz / 1e6
 echo "phase_margin_deg = $&phase_margin"
-echo "unity_gain_mhz = $&unity_mhz"
-echo "loop_gain_1khz_db = $&dc_gain_db"
+echo "phase_margin_reset_open_deg = $margin_open"
+echo "phase_margin_reset_closed_deg = $&margin_closed"
+echo "unity_gain_reset_open_mhz = $unity_open"
+echo "unity_gain_reset_closed_mhz = $&closed_mhz"
+echo "loop_gain_1khz_reset_open_db = $gain_open"
+echo "loop_gain_1khz_reset_closed_db = $&closed_gain_db"
+alter iprobe acmag = 0
+alter vrst dc = 0
+alter vrstb dc = $&supply
 
 * TRANSIENT
 tran 5n 68u
@@ -111,7 +152,7 @@ meas tran comp_64 find v(comp) at = 64u
 
 * OUTPUT DRIVE AT THE SWING LIMITS
 * Whatever part of the 20 uA difference the output stage does not carry through Cint
-* charges CW_CALN, so the CALN slope where INTOUT passes 0.5 V from either rail gives it.
+* charges the CALN load, so the CALN slope where INTOUT passes 0.5 V from either rail gives it.
 let caln_slope = deriv(v(caln))
 let swing_high = supply - 0.5
 meas tran high_at when v(intout) = $&swing_high rise = 1 from = 36u
@@ -127,8 +168,8 @@ let settle_neg = abs(caln_68 - ref_68) * 1000
 let settle = (settle_pos + settle_neg + abs(settle_pos - settle_neg)) / 2
 
 let comp_sign = (comp_48 gt 0.9) and (comp_64 lt 0.9)
-let drive_source = 20 - 2e-6 * abs(slope_high)
-let drive_sink = 20 - 2e-6 * abs(slope_low)
+let drive_source = 20 - 1e6 * caln_load * abs(slope_high)
+let drive_sink = 20 - 1e6 * caln_load * abs(slope_low)
 
 let int_supply = 1e6 * (int_reset_a + int_ramp_a + abs(int_reset_a - int_ramp_a)) / 2
 let bias_supply = 1e6 * bias_a
