@@ -1,5 +1,4 @@
 Sink and source currents over the 16 codes of the 120 uA range
-* Written by scripts/core/gen_benches.py. Edit the script, not this file.
 
 * SUPPLIES
 VDD VDD 0 {vdd}
@@ -110,7 +109,7 @@ XMIR VDDS 0 FEED IBP_MIR M_ON M_ON_B ANOD ANOD_B M_CAL M_CAL_B T0 T0_B T1 T1_B T
 * draws a warning and slows the run down.
 .nodeset v(xbias.pb)={vdd-1.3} v(xbias.pc)={vdd-2.38} v(xbias.nb)=0.99
 .nodeset v(IREF)=1.45 v(VGN)=0.95
-.nodeset v(FEED)={vdd-1.2} v(xmir.DIODE_D)={vdd-0.45} v(xdac.F_OUT)={vdd-1.21}
+.nodeset v(FEED)={vdd-1.2} v(xdac.F_OUT)={vdd-1.21}
 
 * Newton needs more than the default 100 iterations here, and each fallback to gmin
 * stepping costs about 2 s an operating point.
