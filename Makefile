@@ -12,13 +12,15 @@ all: netlists rtl stdcells
 netlists: $(NETLISTS)
 
 # LEAF NETLISTS
-# xschem exits 0 on a broken schematic, so the subcircuit line is checked.
+# xschem exits 0 on a broken schematic, so the subcircuit line is checked. Each file keeps its
+# own subcircuit only: the copies of child leaves that xschem appends would go stale.
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem/raw $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem/raw $<
 	grep -q '^\.subckt $* ' build/xschem/raw/$*.spice
-	sed '/^\.end$$/d' build/xschem/raw/$*.spice > $@
+	awk '/^\.subckt $* / { keep = 1 } keep { print } keep && /^\.ends/ { exit }' \
+	  build/xschem/raw/$*.spice > $@
 
 # CONTROLLER FOR CO-SIMULATION
 rtl: build/rtl/controller.vvp

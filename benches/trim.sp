@@ -225,6 +225,51 @@ foreach code 8 4
 end
 
 * FIGURES
+* RESIDUAL AFTER CALIBRATION
+* The search keeps the largest TRIM at which the sink still reads stronger; the half-step
+* leg is then switched in, as in use.
+let found = 0
+let k = 0
+while k < 64
+  if ratio[k] < 1
+    let found = k
+  end
+  let k = k + 1
+end
+let code15 = vl
+alter vsel_a0 dc = code15
+alter vsel_b0 dc = code15
+alter vsel_a1 dc = code15
+alter vsel_b1 dc = code15
+alter vsel_a2 dc = code15
+alter vsel_b2 dc = code15
+alter vsel_a3 dc = code15
+alter vsel_b3 dc = code15
+let level = (floor(found / 1) - 2 * floor(found / 2)) * vd
+alter vt0 dc = level
+alter vt0_b dc = vd - level
+let level = (floor(found / 2) - 2 * floor(found / 4)) * vd
+alter vt1 dc = level
+alter vt1_b dc = vd - level
+let level = (floor(found / 4) - 2 * floor(found / 8)) * vd
+alter vt2 dc = level
+alter vt2_b dc = vd - level
+let level = (floor(found / 8) - 2 * floor(found / 16)) * vd
+alter vt3 dc = level
+alter vt3_b dc = vd - level
+let level = (floor(found / 16) - 2 * floor(found / 32)) * vd
+alter vt4 dc = level
+alter vt4_b dc = vd - level
+let level = (floor(found / 32) - 2 * floor(found / 64)) * vd
+alter vt5 dc = level
+alter vt5_b dc = vd - level
+alter vhalf dc = vd
+alter vhalf_b dc = 0
+op
+set last = $curplot
+setplot $keep
+let residual_ratio = {$last}.vsource#branch / (-{$last}.vsink#branch)
+destroy $last
 let step = 100 * (ratio[1,63] - ratio[0,62])
 let ok = 1
 if minimum(sink) < 100e-6
@@ -260,6 +305,11 @@ if ok > 0
   echo "trim_high_pct = $&trim_high"
   echo "trim_step_max_pct = $&step_max"
   echo "trim_step_min_pct = $&step_min"
+  let residual = 100 * (residual_ratio - 1)
+  echo "trim_found = $&found"
+  echo "residual_pct = $&residual"
+  let residual_abs = abs(residual)
+  echo "residual_abs_pct = $&residual_abs"
 else
   echo "untrimmed_code15_pct = failed"
   echo "untrimmed_code8_pct = failed"
@@ -268,6 +318,9 @@ else
   echo "trim_high_pct = failed"
   echo "trim_step_max_pct = failed"
   echo "trim_step_min_pct = failed"
+  echo "trim_found = failed"
+  echo "residual_pct = failed"
+  echo "residual_abs_pct = failed"
 end
 .endc
 

@@ -6,9 +6,9 @@ S {}
 E {}
 T {Every unit is pfet_01v8 W=4.4 L=4 (1 % of the diode), in the VDDS well, sized for 240 uA.
 Groups of whole units share their drain node and are drawn as one device with mult = units,
-so each carries one area-scaled mismatch draw. Fractional legs are stacks of units in series,
-each unit in its own well with its body on its source, so the stack carries exactly 1/n of a unit.
-The base is 92 units plus a 1/8-unit stack, so the nominal balance sits at TRIM 31.5 during the
+so each carries one area-scaled mismatch draw. Fractional legs are longer devices (L = 8 and 16 um), with W trimmed so that each weight holds
+within about 2 % from 32 to 120 uA; stacks of L = 4 units drift by 10 % over that span.
+The base is 92 units plus a fixed 1/8-unit leg (FINE), so the nominal balance sits at TRIM 31.5 during the
 search, and the half-step leg switched in afterwards lands it on the diode current.} -40 -420 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VDDS}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
@@ -57,7 +57,8 @@ N 1100 820 1220 820 {lab=OUT}
 N 1220 820 1420 820 {lab=OUT}
 N 1420 820 1620 820 {lab=OUT}
 N 1620 820 1820 820 {lab=OUT}
-N 1820 820 2040 820 {lab=OUT}
+N 1820 820 2020 820 {lab=OUT}
+N 2020 820 2040 820 {lab=OUT}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD W=4.4 L=4 nf=1 mult=100 model=pfet_01v8 spiceprefix=X}
 T {100 units, 1760 um2} 40 -30 0 0 0.2 0.2 {}
 N 20 -60 20 -30 {lab=VDDS}
@@ -140,128 +141,68 @@ C {devices/lab_pin.sym} 1180 100 0 0 {name=l19 lab=CG_T2}
 N 1220 100 1240 100 {lab=VDDS}
 C {devices/lab_pin.sym} 1240 100 0 1 {name=l20 lab=VDDS}
 N 1220 130 1220 820 {lab=OUT}
-T {stack of 8 units
-fixed 1/8-unit leg of the base} 1450 -40 0 0 0.2 0.2 {}
+T {FINE: fixed 1/8 unit of the base,
+two L=16 units in series} 1450 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MFINE_0 W=4.86 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1420 -60 1420 -30 {lab=VDDS}
 N 1380 0 1380 -100 {lab=FEED}
 N 1420 0 1440 0 {lab=VDDS}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l30 lab=VDDS}
+N 1420 30 1420 50 {lab=FINE_S1}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 80 0 0 {name=MFINE_1 W=4.86 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 80 0 0 {name=l31 lab=FEED}
-C {devices/lab_pin.sym} 1380 160 0 0 {name=l32 lab=FEED}
-C {devices/lab_pin.sym} 1380 240 0 0 {name=l33 lab=FEED}
-C {devices/lab_pin.sym} 1380 320 0 0 {name=l34 lab=FEED}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l35 lab=FEED}
-C {devices/lab_pin.sym} 1380 480 0 0 {name=l36 lab=FEED}
-C {devices/lab_pin.sym} 1380 560 0 0 {name=l37 lab=FEED}
-C {devices/lab_pin.sym} 1380 660 0 0 {name=l38 lab=VCP}
-N 1420 660 1440 660 {lab=VDDS}
-C {devices/lab_pin.sym} 1440 660 0 1 {name=l39 lab=VDDS}
-N 1420 690 1420 820 {lab=OUT}
-T {stack of 2 units
-0.5 %} 1650 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT1_0 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1420 80 1440 80 {lab=VDDS}
+C {devices/lab_pin.sym} 1440 80 0 1 {name=l32 lab=VDDS}
+N 1420 110 1420 170 {lab=FINE_D}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 200 0 0 {name=MFINEC W=0.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l33 lab=VCP}
+N 1420 200 1440 200 {lab=VDDS}
+C {devices/lab_pin.sym} 1440 200 0 1 {name=l34 lab=VDDS}
+N 1420 230 1420 820 {lab=OUT}
+T {T1: 0.5 %, one L=8 device;
+W trimmed for the weight
+at 32 to 120 uA} 1650 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT1 W=4.91 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1620 -60 1620 -30 {lab=VDDS}
 N 1580 0 1580 -100 {lab=FEED}
 N 1620 0 1640 0 {lab=VDDS}
-C {devices/lab_pin.sym} 1640 0 0 1 {name=l40 lab=VDDS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 80 0 0 {name=MT1_1 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1620 30 1620 40 {lab=T1_S1}
-N 1620 40 1620 50 {lab=T1_S1}
-N 1620 80 1640 80 {lab=VDDS}
-C {devices/lab_pin.sym} 1640 80 0 1 {name=lb1620_80 lab=VDDS}
-C {devices/lab_pin.sym} 1580 80 0 0 {name=l41 lab=FEED}
-N 1620 110 1620 630 {lab=T1_D}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 660 0 0 {name=MT1C W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 660 0 0 {name=l42 lab=CG_T1}
-N 1620 660 1640 660 {lab=VDDS}
-C {devices/lab_pin.sym} 1640 660 0 1 {name=l43 lab=VDDS}
-N 1620 690 1620 820 {lab=OUT}
-T {stack of 4 units
-0.25 %} 1850 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MT0_0 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 0 0 1 {name=l35 lab=VDDS}
+N 1620 30 1620 170 {lab=T1_D}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 200 0 0 {name=MT1C W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l36 lab=CG_T1}
+N 1620 200 1640 200 {lab=VDDS}
+C {devices/lab_pin.sym} 1640 200 0 1 {name=l37 lab=VDDS}
+N 1620 230 1620 820 {lab=OUT}
+T {T0: 0.25 %, one L=16 device} 1850 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MT0 W=4.92 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1820 -60 1820 -30 {lab=VDDS}
 N 1780 0 1780 -100 {lab=FEED}
 N 1820 0 1840 0 {lab=VDDS}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l44 lab=VDDS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 80 0 0 {name=MT0_1 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1820 30 1820 40 {lab=T0_S1}
-N 1820 40 1820 50 {lab=T0_S1}
-N 1820 80 1840 80 {lab=VDDS}
-C {devices/lab_pin.sym} 1840 80 0 1 {name=lb1820_80 lab=VDDS}
-C {devices/lab_pin.sym} 1780 80 0 0 {name=l45 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=MT0_2 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1820 110 1820 120 {lab=T0_S2}
-N 1820 120 1820 130 {lab=T0_S2}
-N 1820 160 1840 160 {lab=VDDS}
-C {devices/lab_pin.sym} 1840 160 0 1 {name=lb1820_160 lab=VDDS}
-C {devices/lab_pin.sym} 1780 160 0 0 {name=l46 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=MT0_3 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1820 190 1820 200 {lab=T0_S3}
-N 1820 200 1820 210 {lab=T0_S3}
-N 1820 240 1840 240 {lab=VDDS}
-C {devices/lab_pin.sym} 1840 240 0 1 {name=lb1820_240 lab=VDDS}
-C {devices/lab_pin.sym} 1780 240 0 0 {name=l47 lab=FEED}
-N 1820 270 1820 630 {lab=T0_D}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 660 0 0 {name=MT0C W=0.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 660 0 0 {name=l48 lab=CG_T0}
-N 1820 660 1840 660 {lab=VDDS}
-C {devices/lab_pin.sym} 1840 660 0 1 {name=l49 lab=VDDS}
-N 1820 690 1820 820 {lab=OUT}
-T {stack of 8 units
-half step, on after the search} 2050 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MHALF_0 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 0 0 1 {name=l38 lab=VDDS}
+N 1820 30 1820 170 {lab=T0_D}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 200 0 0 {name=MT0C W=0.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l39 lab=CG_T0}
+N 1820 200 1840 200 {lab=VDDS}
+C {devices/lab_pin.sym} 1840 200 0 1 {name=l40 lab=VDDS}
+N 1820 230 1820 820 {lab=OUT}
+T {HALF: 0.125 %, on after the
+search; two L=16 in series} 2050 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MHALF_0 W=4.86 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2020 -60 2020 -30 {lab=VDDS}
 N 1980 0 1980 -100 {lab=FEED}
 N 2020 0 2040 0 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 0 0 1 {name=l50 lab=VDDS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 80 0 0 {name=MHALF_1 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 30 2020 40 {lab=HALF_S1}
-N 2020 40 2020 50 {lab=HALF_S1}
+C {devices/lab_pin.sym} 2040 0 0 1 {name=l41 lab=VDDS}
+N 2020 30 2020 50 {lab=HALF_S1}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 80 0 0 {name=MHALF_1 W=4.86 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 80 0 0 {name=l42 lab=FEED}
 N 2020 80 2040 80 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 80 0 1 {name=lb2020_80 lab=VDDS}
-C {devices/lab_pin.sym} 1980 80 0 0 {name=l51 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 160 0 0 {name=MHALF_2 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 110 2020 120 {lab=HALF_S2}
-N 2020 120 2020 130 {lab=HALF_S2}
-N 2020 160 2040 160 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 160 0 1 {name=lb2020_160 lab=VDDS}
-C {devices/lab_pin.sym} 1980 160 0 0 {name=l52 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 240 0 0 {name=MHALF_3 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 190 2020 200 {lab=HALF_S3}
-N 2020 200 2020 210 {lab=HALF_S3}
-N 2020 240 2040 240 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 240 0 1 {name=lb2020_240 lab=VDDS}
-C {devices/lab_pin.sym} 1980 240 0 0 {name=l53 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 320 0 0 {name=MHALF_4 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 270 2020 280 {lab=HALF_S4}
-N 2020 280 2020 290 {lab=HALF_S4}
-N 2020 320 2040 320 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 320 0 1 {name=lb2020_320 lab=VDDS}
-C {devices/lab_pin.sym} 1980 320 0 0 {name=l54 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MHALF_5 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 350 2020 360 {lab=HALF_S5}
-N 2020 360 2020 370 {lab=HALF_S5}
-N 2020 400 2040 400 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 400 0 1 {name=lb2020_400 lab=VDDS}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l55 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 480 0 0 {name=MHALF_6 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 430 2020 440 {lab=HALF_S6}
-N 2020 440 2020 450 {lab=HALF_S6}
-N 2020 480 2040 480 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 480 0 1 {name=lb2020_480 lab=VDDS}
-C {devices/lab_pin.sym} 1980 480 0 0 {name=l56 lab=FEED}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 560 0 0 {name=MHALF_7 W=4.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2020 510 2020 520 {lab=HALF_S7}
-N 2020 520 2020 530 {lab=HALF_S7}
-N 2020 560 2040 560 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 560 0 1 {name=lb2020_560 lab=VDDS}
-C {devices/lab_pin.sym} 1980 560 0 0 {name=l57 lab=FEED}
-N 2020 590 2020 630 {lab=HALF_D}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 660 0 0 {name=MHALFC W=0.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 660 0 0 {name=l58 lab=CG_HALF}
-N 2020 660 2040 660 {lab=VDDS}
-C {devices/lab_pin.sym} 2040 660 0 1 {name=l59 lab=VDDS}
-N 2020 690 2020 820 {lab=OUT}
+C {devices/lab_pin.sym} 2040 80 0 1 {name=l43 lab=VDDS}
+N 2020 110 2020 170 {lab=HALF_D}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MHALFC W=0.5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l44 lab=CG_HALF}
+N 2020 200 2040 200 {lab=VDDS}
+C {devices/lab_pin.sym} 2040 200 0 1 {name=l45 lab=VDDS}
+N 2020 230 2020 820 {lab=OUT}
 T {WIRE LOADS} -40 900 0 0 0.3 0.3 {}
 C {devices/capa.sym} 100 1000 0 0 {name=CW_FEED m=1 value=0.3p}
 C {devices/lab_pin.sym} 100 970 0 0 {name=l90 lab=FEED}

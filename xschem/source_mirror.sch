@@ -48,14 +48,8 @@ N -420 130 -380 130 {lab=IBP}
 N -380 130 -380 170 {lab=IBP}
 C {devices/iopin.sym} -380 170 1 0 {name=p4 lab=IBP}
 T {POWER-DOWN} -240 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 100 0 0 {name=MOFF_VCP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {carries IBP while off} -160 80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -180 70 0 1 {name=l5 lab=VDDS}
-N -180 100 -160 100 {lab=VDDS}
-C {devices/lab_pin.sym} -160 100 0 1 {name=l6 lab=VDDS}
-C {devices/lab_pin.sym} -220 100 0 0 {name=l7 lab=M_ON}
-N -180 130 -180 160 {lab=IBP}
-C {devices/lab_pin.sym} -180 160 0 0 {name=l8 lab=IBP}
+T {VCP stays biased while the mirror is off, so the diode cascode conducts as soon as
+F pulls FEED and no mirror unit sees more than its working Vsg at a pulse opening.} -240 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 260 0 0 {name=MOFF_GATE W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {parks the mirror gates at VDDS} -160 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 230 0 1 {name=l9 lab=VDDS}
