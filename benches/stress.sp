@@ -78,8 +78,9 @@ RHALF_B LOW_DRV HALF_B 1k
 RELEC ELEC VREF 10k
 CCALN CALN VREF 1p
 
-XDAC VDD VDD18 0 IREF IBN_DAC SEL_A0 SEL_A1 SEL_A2 SEL_A3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL_C0 SEL_C1 SEL_C2 SEL_C3 S_CATH S_CATH_B S_CAL S_CAL_B F_ON F_ON_B ELEC CALN FEED VGN sink_dac
+XDAC VDD VDD18 0 IREF IBN_DAC SEL_A0 SEL_A1 SEL_A2 SEL_A3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 SEL_C0 SEL_C1 SEL_C2 SEL_C3 S_CATH S_CATH_B S_CAL S_CAL_B F_ON F_ON_B ELEC CALN DUMP FEED VGN sink_dac
 XMIR VDDS 0 FEED IBP_MIR M_ON M_ON_B ANOD ANOD_B M_CAL M_CAL_B T0 T0_B T1 T1_B T2 T2_B T3 T3_B T4 T4_B T5 T5_B HALF HALF_B ELEC CALN source_mirror
+XDUMP VDDS 0 VREF IBP_MIR DUMP dump_buffer
 
 .control
 set num_threads=1
@@ -107,6 +108,10 @@ if vecmax(v(vgn)) > peak
   let peak = vecmax(v(vgn))
 end
 let peak_gs = vecmax(gs)
+let peak_gd = vecmax(gd_base)
+let peak_ds = vecmax(ds_base)
+echo "mirror_vgd_peak_v = $&peak_gd"
+echo "mirror_vsd_peak_v = $&peak_ds"
 let elec_low = vecmin(v(elec))
 echo "mirror_vsg_peak_v = $&peak_gs"
 echo "elec_min_v = $&elec_low"

@@ -328,6 +328,17 @@ N 780 115 780 140 {lab=S_OUT}
 N 780 115 920 115 {lab=S_OUT}
 N 920 115 920 90 {lab=S_OUT}
 C {devices/lab_pin.sym} 920 115 0 1 {name=l34 lab=S_OUT}
+N 920 115 1000 115 {lab=S_OUT}
+N 1000 115 1000 330 {lab=S_OUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 360 0 0 {name=MPRE W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {PRECHARGE: while F is off (idle, no calibration switch closed)
+S_OUT is held at DUMP, near VREF, so closing MCATH at a pulse
+opening moves no stored charge from the electrode} 1040 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 360 0 0 {name=l42 lab=F_ON}
+N 1000 360 1020 360 {lab=VDD}
+C {devices/lab_pin.sym} 1020 360 0 1 {name=l43 lab=VDD}
+N 1000 390 1000 430 {lab=DUMP}
+C {devices/iopin.sym} 1000 430 1 0 {name=p28 lab=DUMP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 60 0 0 {name=MCAL W=40 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 T {matches MCATH} 940 30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 60 0 0 {name=l35 lab=S_CAL}

@@ -36,6 +36,7 @@ B 5 -154.5 317.5 -149.5 322.5 {name=F_ON dir=in}
 B 5 -154.5 337.5 -149.5 342.5 {name=F_ON_B dir=in}
 B 5 149.5 97.5 154.5 102.5 {name=ELEC dir=inout}
 B 5 149.5 117.5 154.5 122.5 {name=CALN dir=inout}
+B 5 149.5 177.5 154.5 182.5 {name=DUMP dir=inout}
 B 5 149.5 137.5 154.5 142.5 {name=FEED dir=inout}
 B 5 149.5 157.5 154.5 162.5 {name=VGN dir=out}
 L 4 132 0 152 0 {}
@@ -88,6 +89,8 @@ L 4 132 100 152 100 {}
 T {ELEC} 127 94 0 1 0.15 0.15 {}
 L 4 132 120 152 120 {}
 T {CALN} 127 114 0 1 0.15 0.15 {}
+L 4 130 180 150 180 {}
+T {DUMP} 127 174 0 1 0.15 0.15 {}
 L 4 132 140 152 140 {}
 T {FEED} 127 134 0 1 0.15 0.15 {}
 L 4 132 160 152 160 {}
