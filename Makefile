@@ -44,7 +44,7 @@ clean:
 # MAIN JOB AND TESTS
 .PHONY: pulse test check
 pulse: all
-	signoff sim signoff/channel.toml pulse --corner tt
+	signoff sim signoff/channel.toml pulse --corner tt --samples 0
 
 test:
 	python3 -m pytest -q tests
@@ -56,3 +56,17 @@ check: all test
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges. Benches run
+# side by side, the corners of one bench one after another (a bench's run folder is shared).
+CROSSING_CORNERS := fast_hot_low slow_passive_fast fast_passive_slow
+CROSSING_BENCHES := integrator reference comparator level_shifter legs trim dnl headroom stress
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 4 -I{} sh -c \
+	  'for corner in $(CROSSING_CORNERS); do \
+	     signoff sim crossings/crossings.toml {} --corner $$corner --samples 0; \
+	   done > build/crossings/{}.log 2>&1'
+	cat build/crossings/*.log
