@@ -1,0 +1,102 @@
+Crossings
+=========
+
+Before the corners count as closed, each block's shortest bench is run once at the crossings
+that the specification's ranges allow, outside CI. Slow and cold (ss, 4.5 V, 0 C) is the slow
+corner of every CI run. `make crossings` adds three more, defined in crossings/crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - MOS
+     - VDD / VDD18
+     - temperature
+     - poly and MIM
+   * - fast_hot_low (fast and hot at the low supply)
+     - ff
+     - 4.5 V / 1.71 V
+     - 70 C
+     - low
+   * - slow_passive_fast (passives against transistors)
+     - ss
+     - 4.5 V / 1.71 V
+     - 0 C
+     - low
+   * - fast_passive_slow (passives against transistors)
+     - ff
+     - 5.5 V / 1.89 V
+     - 70 C
+     - high
+
+Results
+-------
+
+All figures below are from the schematic, one `make crossings` run of the commit that adds
+this page (every bench with `--samples 0`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (row)
+     - fast_hot_low
+     - slow_passive_fast
+     - fast_passive_slow
+   * - integrator, phase margin (>= 60 deg)
+     - 68.2 deg
+     - 65.7 deg
+     - 71.8 deg
+   * - reference, phase margin (>= 60 deg)
+     - 69.2 deg
+     - 70.0 deg
+     - 71.4 deg
+   * - comparator, decision for 50 mV (<= 2 us)
+     - 0.115 us
+     - 0.110 us
+     - 0.130 us
+   * - level_shifter, skew OUT / OUT_B (<= 50 ns)
+     - 4.5 / 10.9 ns
+     - 4.9 / 11.3 ns
+     - 4.2 / 10.7 ns
+   * - trim, residual at the found code (<= 0.15 %)
+     - 0.004 %
+     - 0.045 %
+     - 0.002 %
+   * - trim, smallest / largest step
+     - 0.247 / 0.260 %
+     - 0.218 / 0.261 %
+     - 0.247 / 0.260 %
+   * - trim, span TRIM 0 / TRIM 63
+     - -7.87 / 7.88 %
+     - -7.86 / 7.92 %
+     - -7.87 / 7.88 %
+   * - dnl, worse phase (<= 0.25 LSB)
+     - 0.0002 LSB
+     - 0.0003 LSB
+     - 0.0002 LSB
+   * - headroom, amplitude change (<= 1 %)
+     - 0.028 %
+     - 0.017 %
+     - 0.058 %
+   * - headroom, 240 uA into 5 kOhm, drop
+     - 0.029 %
+     - 0.023 %
+     - 0.021 %
+   * - stress, thin-oxide peak at pulse openings (<= 1.95 V)
+     - 1.25 V
+     - 1.36 V
+     - 1.25 V
+   * - legs, worst trim-leg weight error (<= 2 %)
+     - 6.2 % (missed)
+     - 4.3 % (missed)
+     - 6.2 % (missed)
+
+Every block works at every crossing. The trim-leg weights miss their own 2 % row at these
+crossings as they do at the slow and fast corners: the fractional legs are longer devices
+whose threshold tracks the unit's only partly, so their weights drift with current. The row
+stays in signoff/pending (trim_leg_weights) with its attempts in doc/failures.rst; the
+residual at the found code, which the drift would spoil, stays within 0.045 % everywhere.
+
+The whole-channel benches (pulse, startup, leakage) were not run at the crossings: each takes
+10 to 20 minutes of one core. The deglitch, phase_timer and por leaves are not yet in this
+table.
