@@ -132,3 +132,55 @@ trim bench took 360 to 700 s. The block benches now set nodesets on those nets, 
 brings the trim bench to under 40 s. Note that these nodesets name nets inside the bias
 block (xbias.pb, xbias.pc, xbias.nb), so renaming them there makes ngspice stop with an
 error and the bench's figures go missing.
+
+Fractional trim legs that drift with current
+--------------------------------------------
+
+The review found the trim legs light at code 15 (T0 0.240 %, T1 0.485 %, half step
+0.121 %) and the nominal balance on the 31/32 step, so the nominal residual was -0.138 %.
+A fixed 1/8-unit leg in the base (FINE) now puts the balance mid-step, and the residual at
+the found code is 0.024 / 0.045 / -0.002 % (trim bench, tt / slow / fast). Holding each
+fractional leg within 2 % of its weight from code 4 to code 15 took three attempts, each
+measured with the legs bench or a standalone deck of the mirror core:
+
+1. Stacks of L = 4 um units, each in its own well with its body on its source: T1 0.530 %,
+   T0 0.277 %, half step 0.144 % at 120 uA (+6 to +15 %), and +21 to +56 % at 8 uA.
+2. The same stacks with the bodies on VDDS, as first built: -3 to -4 % at 120 uA and +3 to
+   +10 % at 32 uA.
+3. Single devices of L = 8 um (T1) and 16 um (T0), the half step as two L = 16 um devices in
+   series, W trimmed for each weight: 1.91 % at tt, 4.3 % at slow and 6.2 % at fast, worst of
+   32 and 120 uA (legs bench).
+
+The third is built. The leg weights move with current because the longer devices' threshold
+tracks the unit's only partly, differently at each corner. The own row trim_leg_weights
+(2 %) is met at tt and stays in signoff/pending at slow and fast, best figure 4.3 %. The
+residual and the smallest step (0.218 % at slow) show the drift costs little at code 15.
+
+Steering the mirror output into the precharge node
+--------------------------------------------------
+
+The sink's switch node is now held near VREF by an on-chip buffer while idle. Steering the
+mirror output into the same node between phases, the other half of that repair, broke the
+thin-oxide row (stress bench, 1.95 V) in both forms tried:
+
+1. OUT steered while the mirror is on and neither ANOD nor M_CAL is closed, and parked at
+   VDDS while the mirror is off. At each pulse opening the steering switch pulls OUT from
+   VDDS to the buffer node within nanoseconds, through base cascodes that are already
+   conducting, while FEED takes about 0.3 us to come down: the base drains are dragged
+   down and the units see 2.52 V drain to source (all three corners).
+2. OUT steered whenever neither ANOD nor M_CAL is closed, also while the mirror is off.
+   With the units off, the leakage of the wide output cascodes pulls the base drains down
+   below their gates at VDDS: 2.16 / 2.24 / 2.37 V (tt / slow / fast).
+
+Neither is built. A working form needs either a steering switch that turns on only once the
+mirror has settled, or output cascodes that are off while the mirror is off but biased
+before FEED moves; it stays in signoff/pending (source_steering).
+
+Child subcircuits going stale in their parent's netlist
+-------------------------------------------------------
+
+Once the cores became leaves of their own, xschem wrote a copy of mirror_core into
+source_mirror's netlist, and make rebuilt that netlist only when source_mirror's own
+schematic changed. A bench then ran an old mirror core beside a new one (the legs bench read
++31 % instead of 2 %). Every leaf netlist now keeps its own subcircuit only, and the
+simulator takes each child from the child's own netlist.
