@@ -120,8 +120,9 @@ Narrow trim legs that do not scale with width
 A narrow pfet_01v8 changed its current per micrometre by about a factor of 2 with bias in
 this model, and fingered narrow devices gave invalid model parameters, so trim legs
 scaled in W did not give binary steps. The legs below one unit (T1, T0 and the half-step
-leg) are series stacks of 2, 4 and 8 whole units, and the trim bench measures steps of
-0.238 to 0.281 % at the three corners.
+leg) were then built as series stacks of 2, 4 and 8 whole units, with steps of 0.238 to
+0.281 % at the three corners (trim bench); they were replaced later, see "Fractional trim
+legs that drift with current".
 
 Operating points falling back to gmin stepping
 ----------------------------------------------
