@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 80 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VDD18 dir=inout}
+T {VDD18} 95 -6 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=VSS dir=inout}
+T {VSS} 95 14 0 1 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=IN dir=in}
+T {IN} -95 34 0 0 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=OUT dir=out}
+T {OUT} 95 34 0 1 0.2 0.2 {}
+T {@symname} -100 -40 0 0 0.25 0.25 {}
+T {@name} 40 -40 0 0 0.2 0.2 {}
