@@ -9,7 +9,7 @@ T {CHARGING CURRENT} 160 -500 0 0 0.3 0.3 {}
 T {TIMING CAPACITOR} 400 -500 0 0 0.3 0.3 {}
 T {SCHMITT TRIGGER AND OUTPUT} 660 -500 0 0 0.3 0.3 {}
 T {While IN is high, about 7 nA from a resistor-defined mirror charges C1, and OUT rises
-when C1 reaches the Schmitt trigger's upper threshold (t_max 230 to 290 us over the
+when C1 reaches the Schmitt trigger's upper threshold (t_max 220 to 260 us over the
 corners). IN low opens M3 and M6 empties C1 within a few nanoseconds, so every pulse
 starts from zero and nothing draws current between pulses. VDD is not used.} -100 480 0 0 0.25 0.25 {}
 N -120 -400 1060 -400 {lab=VDD18}
@@ -110,24 +110,27 @@ C {devices/lab_pin.sym} 720 -110 0 1 {name=l10 sig_type=std_logic lab=VDD18}
 T {M7, M8, M10, M11 long: they
 limit the current while C1
 ramps slowly through the threshold} 540 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -125 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -125 0 0 {name=M9 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -125 0 1 {name=l11 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 820 -95 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {hysteresis} 840 -170 0 0 0.2 0.2 {}
+T {hysteresis, long
+against leakage} 840 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 0 {name=M10 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 80 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 170 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 95 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 95 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 65 0 1 {name=l15 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 820 95 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {hysteresis} 840 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {hysteresis, long
+against leakage} 840 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M13 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l17 sig_type=std_logic lab=VDD18}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {drives the controller's
-cut input and wire} 940 140 0 0 0.2 0.2 {}
+T {M13 long: a short pull-up
+leaks 18 nA at 70 C, fast;
+drives one gate and wire} 940 140 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 60 0 0 0 {name=l19 sig_type=std_logic lab=INB}
 C {devices/lab_wire.sym} 320 -250 0 0 {name=l20 sig_type=std_logic lab=SRC}
 C {devices/lab_wire.sym} 300 -150 0 0 {name=l21 sig_type=std_logic lab=PG}
