@@ -3,12 +3,20 @@
 .subckt channel VDD VDDS VDD18 VSS IBIAS VREF ELEC CLK EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0
 + PH_CATH PH_ANOD CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
+* PHASE INPUT FILTERS
+xflt_cath VDD18 VSS PH_CATH PH_CATH_F deglitch
+xflt_anod VDD18 VSS PH_ANOD PH_ANOD_F deglitch
+
 * POWER-ON RESET AND CONTROLLER
 xpor VDD18 VSS POR_N por
-xctl VDD18 VSS CLK POR_N EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 PH_CATH PH_ANOD COMP
+xctl VDD18 VSS CLK POR_N EN CODE3 CODE2 CODE1 CODE0 RANGE1 RANGE0 PH_CATH_F PH_ANOD_F COMP
 + CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + SEL_A3 SEL_A2 SEL_A1 SEL_A0 SEL_B3 SEL_B2 SEL_B1 SEL_B0 SEL_C3 SEL_C2 SEL_C1 SEL_C0
 + S_CATH18 S_CAL18 F_ON18 M_ON18 ANOD18 M_CAL18 HALF18 INT_RST18 BIAS_ON18 CAL_ON18 controller_io
+
+* PHASE WIDTH TIMERS
+xtim_cath VDD VDD18 VSS S_CATH18 CUT_CATH phase_timer
+xtim_anod VDD VDD18 VSS ANOD18 CUT_ANOD phase_timer
 
 * LEVEL SHIFTERS
 xls_cath VDD VDD18 VSS S_CATH18 S_CATH S_CATH_B level_shifter
@@ -46,4 +54,7 @@ xcmp VDD VDD18 VSS INTOUT VREF IB_CMP CAL_ON18 COMP comparator
 CW_ELEC ELEC VSS 300f
 CW_FEED FEED VSS 150f
 CW_CALN CALN VSS 100f
+* The controller does not take the cuts yet: the timer outputs end in their wires.
+CW_CUT_CATH CUT_CATH VSS 5f
+CW_CUT_ANOD CUT_ANOD VSS 5f
 .ends channel

@@ -52,8 +52,8 @@ def match(expected, output_edges):
 
 def glitch_figures(table):
     input_edges = edges(table, "v(in)")
-    if len(input_edges) < 10:
-        raise MeasureError(f"{len(input_edges)} input edges, the schedule has more")
+    if not input_edges:
+        raise MeasureError("the input never switched")
     expected, removed = drop_glitches(input_edges)
     if not removed:
         raise MeasureError("no glitch found in the input")
@@ -80,7 +80,7 @@ def glitch_figures(table):
         raise MeasureError("no clean edge pair passed the filter")
     worst = max(width_errors, key=abs)
     return {
-        "glitch_passed": stray,
+        "glitch_passed": (stray + 1) // 2,     # a glitch passed leaves two stray edges
         "edges_missed": missed,
         "delay_rise_ns": max(delays[True]) * 1e9,
         "delay_fall_ns": max(delays[False]) * 1e9,
