@@ -8,7 +8,8 @@ Vvdd18 VDD18 0 {vlogic}
 * GLITCH SCHEDULE
 * High glitches of 5, 10, 20 and 30 ns in a low level, a rising edge with a 20 ns low bounce,
 * the same glitches inverted in the high level, a falling edge with a 20 ns high bounce.
-* Then a clean 1 us pulse, a 150 ns pulse and a 150 ns gap, which must pass.
+* Then a clean 1 us pulse, a 150 ns pulse and a 150 ns gap, which must pass, and bounces
+* of 5, 10 and 30 ns at further edges.
 Vin INS 0 PWL(0 0
 + 0.5u 0 {0.5u+tg} {vlogic} {0.5u+5n} {vlogic} {0.5u+5n+tg} 0
 + 0.8u 0 {0.8u+tg} {vlogic} {0.8u+10n} {vlogic} {0.8u+10n+tg} 0
@@ -22,7 +23,13 @@ Vin INS 0 PWL(0 0
 + 4u {vlogic} {4u+tr} 0 4.04u 0 {4.04u+tg} {vlogic} {4.04u+20n} {vlogic} {4.04u+20n+tg} 0
 + 5u 0 {5u+tr} {vlogic} 6u {vlogic} {6u+tr} 0
 + 7u 0 {7u+tr} {vlogic} 7.15u {vlogic} {7.15u+tr} 0
-+ 8u 0 {8u+tr} {vlogic} 9u {vlogic} {9u+tr} 0 9.15u 0 {9.15u+tr} {vlogic} 10u {vlogic} {10u+tr} 0)
++ 8u 0 {8u+tr} {vlogic} 9u {vlogic} {9u+tr} 0 9.15u 0 {9.15u+tr} {vlogic} 10u {vlogic} {10u+tr} 0
++ 11u 0 {11u+tr} {vlogic} 11.03u {vlogic} {11.03u+tg} 0 {11.03u+5n} 0 {11.03u+5n+tg} {vlogic}
++ 12u {vlogic} {12u+tr} 0 12.03u 0 {12.03u+tg} {vlogic} {12.03u+5n} {vlogic} {12.03u+5n+tg} 0
++ 13u 0 {13u+tr} {vlogic} 13.03u {vlogic} {13.03u+tg} 0 {13.03u+10n} 0 {13.03u+10n+tg} {vlogic}
++ 14u {vlogic} {14u+tr} 0 14.03u 0 {14.03u+tg} {vlogic} {14.03u+10n} {vlogic} {14.03u+10n+tg} 0
++ 15u 0 {15u+tr} {vlogic} 15.03u {vlogic} {15.03u+tg} 0 {15.03u+30n} 0 {15.03u+30n+tg} {vlogic}
++ 16u {vlogic} {16u+tr} 0 16.03u 0 {16.03u+tg} {vlogic} {16.03u+30n} {vlogic} {16.03u+30n+tg} 0)
 Rin INS IN 1k
 xdut VDD18 0 IN OUT deglitch
 xload OUT 0 0 VDD18 VDD18 OUT_BUF sky130_fd_sc_hd__buf_1
@@ -50,8 +57,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd18) v(in) v(out) v(sweep) v(sweep_out) i(vvdd18)
-tran 0.1n 13u 0 0.5n
-meas tran idd avg i(vvdd18) from=12.5u to=13u
+tran 0.1n 17u 0 0.5n
+meas tran idd avg i(vvdd18) from=16.5u to=17u
 let idd_na = -idd * 1e9
 echo "idd_na = $&idd_na"
 wrdata deglitch.txt v(vdd18) v(in) v(out) v(sweep) v(sweep_out)

@@ -12,8 +12,8 @@ T {Two matched stages of opposite polarity: an input edge crosses the lower Schm
 threshold in one stage and the upper one in the other, so the rise and fall delays
 stay equal whatever the thresholds. Glitches under 30 ns change nothing, and pulses
 of 150 ns or more pass, at every corner.} -100 380 0 0 0.25 0.25 {}
-N -120 -300 1060 -300 {lab=VDD18}
-N -120 300 1060 300 {lab=VSS}
+N -120 -300 1140 -300 {lab=VDD18}
+N -120 300 1140 300 {lab=VSS}
 N -120 0 -20 0 {lab=IN}
 N -20 -100 -20 0 {lab=IN}
 N -20 0 -20 100 {lab=IN}
@@ -70,16 +70,17 @@ N 880 -100 880 0 {lab=Y2}
 N 880 0 880 100 {lab=Y2}
 N 920 -300 920 -130 {lab=VDD18}
 N 920 130 920 300 {lab=VSS}
-N 920 -70 920 0 {lab=OUT}
-N 920 0 920 70 {lab=OUT}
-N 920 0 1000 0 {lab=OUT}
-N 1000 0 1060 0 {lab=OUT}
-N 1000 0 1000 30 {lab=OUT}
-N 1000 90 1000 300 {lab=VSS}
+N 920 -70 920 0 {lab=OUTI}
+N 920 0 920 70 {lab=OUTI}
+N 920 0 960 0 {lab=OUTI}
+N 1020 0 1080 0 {lab=OUT}
+N 1080 0 1140 0 {lab=OUT}
+N 1080 0 1080 30 {lab=OUT}
+N 1080 90 1080 300 {lab=VSS}
 C {devices/iopin.sym} -120 -300 0 1 {name=p1 lab=VDD18}
 C {devices/iopin.sym} -120 300 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=IN}
-C {devices/opin.sym} 1060 0 0 0 {name=p4 lab=OUT}
+C {devices/opin.sym} 1140 0 0 0 {name=p4 lab=OUT}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l1 sig_type=std_logic lab=VDD18}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,11 +136,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l21 sig_type=std_logic lab=VDD18}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {drives one buf_1
-input and wire} 940 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 60 0 0 {name=CW1 m=1 value=10f}
+T {drives R3} 940 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 990 0 1 0 {name=R3 L=600 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 990 -20 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {600 kOhm: edges of about 10 ns, as
+from a pad. A sharper edge into the
+co-simulated controller makes ngspice
+step back behind Icarus's time.} 950 -120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1080 60 0 0 {name=CW1 m=1 value=10f}
 T {estimated wire
-load, 50 um} 1010 80 0 0 0.2 0.2 {}
+load, 50 um} 1090 80 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 940 0 0 0 {name=l33 sig_type=std_logic lab=OUTI}
 C {devices/lab_wire.sym} 50 0 0 0 {name=l23 sig_type=std_logic lab=A1}
 C {devices/lab_wire.sym} 160 0 0 0 {name=l24 sig_type=std_logic lab=N1}
 C {devices/lab_wire.sym} 370 -155 0 0 {name=l25 sig_type=std_logic lab=PA1}

@@ -46,11 +46,14 @@ combinational gating of the phase-enable pins, never resampled by the clock.
 | integrator | xschem/integrator.sch | two-stage Miller op-amp, 5 pF MIM Cint, reset switch |
 | comparator | xschem/comparator.sch | two-stage open-loop comparator, 1.8 V output stage |
 | level_shifter | xschem/level_shifter.sch | 1.8 to 5 V cross-coupled shifter, held off without VDD18 |
-| por | xschem/por.sch | power-on reset on VDD18 |
+| por | xschem/por.sch | power-on reset on VDD18, with a supply dip detector |
+| deglitch | xschem/deglitch.sch | glitch filter on each phase enable, two RC and Schmitt-trigger stages of opposite polarity |
+| phase_timer | xschem/phase_timer.sch | phase-width timer on each phase switch, no clock |
 | controller | rtl/controller.sv | synchroniser, calibration sequencer and SAR, pulse state, code latch, phase gating |
 | channel | spice/channel.spice | top level; spice/controller.spice wraps the controller for co-simulation |
 
-Every leaf schematic is written by a script and committed with it. Most come from a
+The power-on reset, the glitch filter and the phase timer are drawn by hand. The other
+leaf schematics are written by a script and committed with it. Most come from a
 device list in xschem/lists/ through scripts/xschem_from_list.py. The DAC and mirror
 arrays come from scripts/core/gen_sink.py and gen_mirror.py, which also compute their
 unit counts, and the block benches trim, dnl, headroom and reference from
