@@ -32,6 +32,8 @@ Vin INS 0 PWL(0 0
 + 16u {vlogic} {16u+tr} 0 16.03u 0 {16.03u+tg} {vlogic} {16.03u+30n} {vlogic} {16.03u+30n+tg} 0)
 Rin INS IN 1k
 xdut VDD18 0 IN OUT deglitch
+* Edges are taken after a kit buffer, as in the controller, because its threshold
+* on the filter's slow output edge is part of the width error.
 xload OUT 0 0 VDD18 VDD18 OUT_BUF sky130_fd_sc_hd__buf_1
 
 * PULSE WIDTH SWEEP, 40 TO 150 NS IN 10 NS STEPS
@@ -56,11 +58,11 @@ xload_sweep SWEEP_OUT 0 0 VDD18 VDD18 SWEEP_BUF sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd18) v(in) v(out) v(sweep) v(sweep_out) i(vvdd18)
+save v(vdd18) v(in) v(out_buf) v(sweep) v(sweep_buf) i(vvdd18)
 tran 0.1n 17u 0 0.5n
 meas tran idd avg i(vvdd18) from=16.5u to=17u
 let idd_na = -idd * 1e9
 echo "idd_na = $&idd_na"
-wrdata deglitch.txt v(vdd18) v(in) v(out) v(sweep) v(sweep_out)
+wrdata deglitch.txt v(vdd18) v(in) v(out_buf) v(sweep) v(sweep_buf)
 .endc
 .end

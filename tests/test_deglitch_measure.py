@@ -43,9 +43,9 @@ def table(rise_ns=100.0, fall_ns=100.0, second_fall_ns=None, leak_glitch=False, 
         "time": TIME,
         "v(vdd18)": np.full_like(TIME, VLOGIC),
         "v(in)": square(pulses(GLITCHES + CLEAN)),
-        "v(out)": square(pulses(out)),
+        "v(out_buf)": square(pulses(out)),
         "v(sweep)": square(pulses(SWEEP)),
-        "v(sweep_out)": square(pulses(passed)),
+        "v(sweep_buf)": square(pulses(passed)),
     }
 
 
@@ -82,7 +82,7 @@ def test_shortest_pass_follows_the_sweep():
 
 def test_a_dead_output_fails():
     record = table()
-    record["v(out)"] = np.zeros_like(TIME)
+    record["v(out_buf)"] = np.zeros_like(TIME)
     with pytest.raises(MeasureError):
         deglitch.measure(record)
 

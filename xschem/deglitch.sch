@@ -137,12 +137,14 @@ C {devices/lab_pin.sym} 920 -100 0 1 {name=l21 sig_type=std_logic lab=VDD18}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {drives R3} 940 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 990 0 1 0 {name=R3 L=600 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 990 0 1 0 {name=R3 L=300 model=res_high_po_0p35 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 990 -20 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {600 kOhm: edges of about 10 ns, as
-from a pad. A sharper edge into the
-co-simulated controller makes ngspice
-step back behind Icarus's time.} 950 -120 0 0 0.2 0.2 {}
+T {300 kOhm with the wire: edges of about
+4 ns. Sharper edges into the co-simulated
+controller make ngspice step back behind
+Icarus's time, and so did 0.6 to 1.6 MOhm.
+Slower ones cost width error at the
+controller's input threshold.} 950 -120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1080 60 0 0 {name=CW1 m=1 value=10f}
 T {estimated wire
 load, 50 um} 1090 80 0 0 0.2 0.2 {}

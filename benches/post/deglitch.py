@@ -10,7 +10,7 @@ CLEAN_NS = 500.0         # an edge this far from any glitch gives a delay figure
 LONG_NS = 500.0          # pulses at least this long give the width error
 SWEEP_WINDOW_NS = 900.0  # an output pulse within this of a sweep pulse's rise is that pulse passed
 
-COLUMNS = ["time", "v(vdd18)", "v(in)", "v(out)", "v(sweep)", "v(sweep_out)"]
+COLUMNS = ["time", "v(vdd18)", "v(in)", "v(out_buf)", "v(sweep)", "v(sweep_buf)"]
 
 
 def edges(table, name):
@@ -57,7 +57,7 @@ def glitch_figures(table):
     expected, removed = drop_glitches(input_edges)
     if not removed:
         raise MeasureError("no glitch found in the input")
-    pairs, stray = match(expected, edges(table, "v(out)"))
+    pairs, stray = match(expected, edges(table, "v(out_buf)"))
     missed = len(expected) - len(pairs)
 
     def clean(index):
@@ -92,7 +92,7 @@ def glitch_figures(table):
 def shortest_passed(table):
     """Width of the shortest sweep pulse from which every wider one passed, in ns."""
     sweep = edges(table, "v(sweep)")
-    output = edges(table, "v(sweep_out)")
+    output = edges(table, "v(sweep_buf)")
     rises = [t for t, r in sweep if r]
     falls = [t for t, r in sweep if not r]
     if len(rises) < 2 or len(rises) != len(falls):
