@@ -61,7 +61,8 @@ check: all test
 # Each block's shortest bench once at the crossings of the specification's ranges. Benches run
 # side by side, the corners of one bench one after another (a bench's run folder is shared).
 CROSSING_CORNERS := fast_hot_low slow_passive_fast fast_passive_slow
-CROSSING_BENCHES := integrator reference comparator level_shifter legs trim dnl headroom stress
+CROSSING_BENCHES := integrator reference comparator level_shifter legs trim dnl headroom stress \
+  untrimmed deglitch phase_timer por
 .PHONY: crossings
 crossings: all
 	@mkdir -p build/crossings

@@ -86,6 +86,30 @@ this page (every bench with `--samples 0`).
      - 1.25 V
      - 1.36 V
      - 1.25 V
+   * - untrimmed, ratio before trim at code 15
+     - 0.134 %
+     - 0.137 %
+     - 0.137 %
+   * - untrimmed, ratio shift with CALN 4.5 mV off VREF (<= 0.05 %)
+     - 8e-6 %
+     - 6e-6 %
+     - 6e-6 %
+   * - deglitch, glitches passed / edges missed (0 / 0)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - deglitch, width error (<= 5 ns) and shortest pulse passed (30 to 150 ns)
+     - 0.14 ns, 60 ns
+     - 0.43 ns, 70 ns
+     - 1.02 ns, 90 ns
+   * - phase_timer, maximum phase width (150 to 500 us), false cuts (0)
+     - 264 us, 0
+     - 154 us, 0
+     - 391 us, 0
+   * - por, release on a 1 ms ramp (<= 1.65 V) and margin over the flop level (>= 0.1 V)
+     - 1.09 V, 0.75 V
+     - 1.44 V, 0.76 V
+     - 1.13 V, 0.79 V
    * - legs, worst trim-leg weight error (<= 2 %)
      - 6.2 % (missed)
      - 4.3 % (missed)
@@ -97,6 +121,9 @@ whose threshold tracks the unit's only partly, so their weights drift with curre
 stays in signoff/pending (trim_leg_weights) with its attempts in doc/failures.rst; the
 residual at the found code, which the drift would spoil, stays within 0.045 % everywhere.
 
+The phase timer's shortest maximum width, 154 us with low poly resistance against slow
+transistors, is the closest figure to its limit (150 us): the resistor sets the charging
+current and the MOS threshold the trip point, so the two move apart here.
+
 The whole-channel benches (pulse, startup, leakage) were not run at the crossings: each takes
-10 to 20 minutes of one core. The deglitch, phase_timer and por leaves are not yet in this
-table.
+7 to 20 minutes of one core.
