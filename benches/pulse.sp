@@ -30,22 +30,23 @@ Vrange0 RANGE0S 0 PWL(0 0 5u {vlogic})
 Rrange0 RANGE0S RANGE0 1k
 
 * Codes 15, 8, 4 are set in the gap before each pulse.
-Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 730u {vlogic} {730u+tr} 0)
-Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 480u {vlogic} {480u+tr} 0 730u 0 {730u+tr} {vlogic})
-Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 480u {vlogic} {480u+tr} 0)
-Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 480u {vlogic} {480u+tr} 0)
+Vcode3 CODE3S 0 PWL(0 0 5u {vlogic} 802u {vlogic} {802u+tr} 0)
+Vcode2 CODE2S 0 PWL(0 0 5u {vlogic} 552u {vlogic} {552u+tr} 0 802u 0 {802u+tr} {vlogic})
+Vcode1 CODE1S 0 PWL(0 0 5u {vlogic} 552u {vlogic} {552u+tr} 0)
+Vcode0 CODE0S 0 PWL(0 0 5u {vlogic} 552u {vlogic} {552u+tr} 0)
 Rcode3 CODE3S CODE3 1k
 Rcode2 CODE2S CODE2 1k
 Rcode1 CODE1S CODE1 1k
 Rcode0 CODE0S CODE0 1k
 
-* Phases of 100 us, 20 us interphase gap.
-Vcath CATHS 0 PWL(0 0 250u 0 {250u+tr} {vlogic} 350u {vlogic} {350u+tr} 0
-+ 500u 0 {500u+tr} {vlogic} 600u {vlogic} {600u+tr} 0
-+ 750u 0 {750u+tr} {vlogic} 850u {vlogic} {850u+tr} 0)
-Vanod ANODS 0 PWL(0 0 370u 0 {370u+tr} {vlogic} 470u {vlogic} {470u+tr} 0
-+ 620u 0 {620u+tr} {vlogic} 720u {vlogic} {720u+tr} 0
-+ 870u 0 {870u+tr} {vlogic} 970u {vlogic} {970u+tr} 0)
+* Phases of 100 us. The first pulse opens 320 us after EN, clear of a calibration with one
+* retry, and uses the 2 us minimum interphase gap. Codes 8 and 4 use a 20 us gap.
+Vcath CATHS 0 PWL(0 0 340u 0 {340u+tr} {vlogic} 440u {vlogic} {440u+tr} 0
++ 572u 0 {572u+tr} {vlogic} 672u {vlogic} {672u+tr} 0
++ 822u 0 {822u+tr} {vlogic} 922u {vlogic} {922u+tr} 0)
+Vanod ANODS 0 PWL(0 0 442u 0 {442u+tr} {vlogic} 542u {vlogic} {542u+tr} 0
++ 692u 0 {692u+tr} {vlogic} 792u {vlogic} {792u+tr} 0
++ 942u 0 {942u+tr} {vlogic} 1042u {vlogic} {1042u+tr} 0)
 Rcath CATHS PH_CATH 1k
 Ranod ANODS PH_ANOD 1k
 
@@ -66,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(code3) v(code2) v(code1) v(code0) v(range1) v(range0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(velec) i(vvdd) i(vvdd18) v(xchan.intout) v(xchan.caln) v(xchan.vgn) v(elec)
-tran 20n 985u 0 0.5u
+tran 20n 1057.5u 0 0.5u
 wrdata pulse.txt v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(code3) v(code2) v(code1) v(code0) v(range1) v(range0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(velec) i(vvdd) i(vvdd18) v(xchan.intout) v(xchan.caln) v(xchan.vgn) v(elec)
 .endc
 .end

@@ -54,13 +54,23 @@ def phases(table, start):
     return found
 
 
+def current_width(time, current, start, stop, level):
+    """From the first rise of current through level to its last fall, inside start..stop."""
+    inside = (time >= start) & (time <= stop)
+    rises = crossings(time[inside], current[inside], level, True)
+    falls = crossings(time[inside], current[inside], level, False)
+    if rises.size == 0 or falls.size == 0 or falls[-1] <= rises[0]:
+        raise MeasureError(f"no current edge pair through {level:.3g} A in {start * 1e6:.1f}..{stop * 1e6:.1f} us")
+    return float(falls[-1] - rises[0])
+
+
 def measure_pulse(table, pulse, stop_limit):
     time = table["time"]
     current = table["i(velec)"]           # positive out of the channel into the electrode
     cath_rise, cath_fall, anod_rise, anod_fall = pulse
     us = 1e-6
     start = cath_rise - BEFORE_US * us
-    middle = anod_rise - BEFORE_US * us
+    middle = 0.5 * (cath_fall + anod_rise)     # the gap's charge counts either way
     stop = min(anod_fall + AFTER_US * us, stop_limit)
 
     q_cath = integral(time, current, start, middle)
@@ -77,6 +87,12 @@ def measure_pulse(table, pulse, stop_limit):
     if nominal == 0:
         raise MeasureError(f"pulse at {cath_rise / us:.1f} us has code 0")
 
+    # Width errors: electrode current above half its plateau, less the enable's width.
+    cath_width = current_width(time, -current, start, middle, 0.5 * i_cath)
+    anod_width = current_width(time, current, middle, stop, 0.5 * i_anod)
+    cath_error = cath_width - (cath_fall - cath_rise)
+    anod_error = anod_width - (anod_fall - anod_rise)
+
     return {
         "code": code,
         "mismatch_pct": 100 * abs(q_cath + q_anod) / abs(q_cath),
@@ -85,6 +101,8 @@ def measure_pulse(table, pulse, stop_limit):
         "anod_ua": i_anod * 1e6,
         "edge_cath_pc": (abs(q_cath) - i_cath * (cath_fall - cath_rise)) * 1e12,
         "edge_anod_pc": (q_anod - i_anod * (anod_fall - anod_rise)) * 1e12,
+        "width_error_cath_ns": cath_error * 1e9,
+        "width_error_anod_ns": anod_error * 1e9,
     }
 
 
@@ -121,6 +139,10 @@ def measure(table):
         "anod_code15_ua": full["anod_ua"],
         "edge_cath_pc": full["edge_cath_pc"],
         "edge_anod_pc": full["edge_anod_pc"],
+        "width_error_cath_ns": full["width_error_cath_ns"],
+        "width_error_anod_ns": full["width_error_anod_ns"],
+        "width_error_diff_ns": full["width_error_cath_ns"] - full["width_error_anod_ns"],
+        "width_error_skew_ns": abs(full["width_error_cath_ns"] - full["width_error_anod_ns"]),
     })
     return figures
 
