@@ -6,20 +6,23 @@
 .param tr=10n
 
 * SUPPLY SEQUENCES
-* 0 us: VDD18 first, VDD 50 us later, then EN. 350 us: VDD first, VDD18 50 us later,
-* then EN. 700 us: VDD18, then EN, and VDD only 50 us after EN, while the search settles.
-Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 320u {vdd} 330u 0
-+ 350u 0 360u {vdd} 670u {vdd} 680u 0
-+ 770u 0 780u {vdd})
-Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 320u {vdd} 330u 0
-+ 350u 0 360u {vdd} 670u {vdd} 680u 0
-+ 770u 0 780u {vdd})
-Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 320u {vlogic} 330u 0
-+ 410u 0 420u {vlogic} 670u {vlogic} 680u 0
-+ 700u 0 710u {vlogic})
-Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 310u {vlogic} {310u+tr} 0
-+ 430u 0 {430u+tr} {vlogic} 660u {vlogic} {660u+tr} 0
-+ 720u 0 {720u+tr} {vlogic})
+* 0 us: VDD18 first, VDD 50 us later, then EN. 440 us: VDD first, VDD18 50 us later, then
+* EN. 880 us: VDD18, then EN, and VDD only between the first and second trial decisions of
+* the search (EN + 84.5 us and EN + 102.5 us), so that the first decision is taken with the
+* analog side dead and the verification runs on powered transistors. Each EN window is
+* 320 us, longer than a calibration with one stepped verification.
+Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 410u {vdd} 420u 0
++ 440u 0 450u {vdd} 850u {vdd} 860u 0
++ 986u 0 996u {vdd})
+Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 410u {vdd} 420u 0
++ 440u 0 450u {vdd} 850u {vdd} 860u 0
++ 986u 0 996u {vdd})
+Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 410u {vlogic} 420u 0
++ 500u 0 510u {vlogic} 850u {vlogic} 860u 0
++ 880u 0 890u {vlogic})
+Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 400u {vlogic} {400u+tr} 0
++ 520u 0 {520u+tr} {vlogic} 840u {vlogic} {840u+tr} 0
++ 900u 0 {900u+tr} {vlogic})
 Ren ENS EN 1k
 
 * Bench bias source and reference electrode follow VDD.
@@ -64,8 +67,8 @@ xchan VDD VDDS VDD18 0 IBIAS VREF ELEC CLK EN CODE3 CODE2 CODE1 CODE0 RANGE1 RAN
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 1160u 0 0.5u
-wrdata startup.txt v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchan.int_rst18)
+tran 20n 1220u 0 0.5u
+wrdata startup.txt v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchan.int_rst18)
 .endc
 .end
