@@ -144,20 +144,30 @@ def test_leakage_without_armed_state_fails(tmp_path):
 
 # STARTUP
 
-def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(291, 641, 1139), hold_na=0.0,
-                   trims=(33, 33, 33)):
-    time = np.linspace(0, 1160 * US, 116001)
-    vdd = pwl(time, [(0, 0), (60, 0), (70, 5), (320, 5), (330, 0), (350, 0), (360, 5), (670, 5),
-                     (680, 0), (770, 0), (780, 5), (1160, 5)])
-    logic = pwl(time, [(0, 0), (10, 1.8), (320, 1.8), (330, 0), (410, 0), (420, 1.8), (670, 1.8),
-                       (680, 0), (700, 0), (710, 1.8), (1160, 1.8)])
-    en = pwl(time, [(0, 0), (80, 0), (80.01, 1.8), (310, 1.8), (310.01, 0), (430, 0), (430.01, 1.8),
-                    (660, 1.8), (660.01, 0), (720, 0), (720.01, 1.8), (1160, 1.8)])
+def integrator_reset(time, en_us, shift_us=0.0):
+    """Reset held through the settle and the first trial's reset, then set by each decision."""
+    reset = ((time > (en_us + 2.5) * US) & (time < (en_us + 68.5 + shift_us) * US)).astype(float)
+    for trial in range(8):
+        decision = en_us + 84.5 + shift_us + 18 * trial
+        reset[(time > decision * US) & (time < (decision + 4) * US)] = 1.0
+    return VLOGIC * reset
+
+
+def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(330, 770, 1190), hold_na=0.0,
+                   trims=(33, 33, 33), shift_us=0.0, vdd_late_us=986.0):
+    time = np.linspace(0, 1220 * US, 122001)
+    vdd = pwl(time, [(0, 0), (60, 0), (70, 5), (410, 5), (420, 0), (440, 0), (450, 5), (850, 5),
+                     (860, 0), (vdd_late_us, 0), (vdd_late_us + 10, 5), (1220, 5)])
+    logic = pwl(time, [(0, 0), (10, 1.8), (410, 1.8), (420, 0), (500, 0), (510, 1.8), (850, 1.8),
+                       (860, 0), (880, 0), (890, 1.8), (1220, 1.8)])
+    en = pwl(time, [(0, 0), (80, 0), (80.01, 1.8), (400, 1.8), (400.01, 0), (520, 0), (520.01, 1.8),
+                    (840, 1.8), (840.01, 0), (900, 0), (900.01, 1.8), (1220, 1.8)])
+    reset = integrator_reset(time, 80) + integrator_reset(time, 520) + integrator_reset(time, 900, shift_us)
     done = np.zeros_like(time)
     current = np.zeros_like(time)
     bits = {bit: np.zeros_like(time) for bit in range(6)}
-    windows = [(70, 310), (420, 660), (780, 1160)]
-    holds = [(40, 60), (390, 410), (750, 770)]
+    windows = [(70, 400), (510, 840), (vdd_late_us + 10, 1220)]
+    holds = [(40, 60), (480, 500), (965, vdd_late_us)]
     for (start, stop), finish, stray, (h0, h1), trim in zip(windows, done_us, stray_na, holds, trims):
         inside = (time > finish * US) & (time < stop * US)
         done[inside] = 1.8
@@ -166,18 +176,18 @@ def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(291, 641, 1139),
         current[(time > start * US) & (time < finish * US)] = stray * 1e-9
         current[(time > h0 * US) & (time < h1 * US)] = hold_na * 1e-9
     columns = {"time": time, "v(vdd)": vdd, "v(vdd18)": logic, "v(en)": en, "v(cal_done)": done,
-               "i(velec)": current}
+               "i(velec)": current, "v(xchan.int_rst18)": reset}
     for bit in range(6):
         columns[f"v(trim{bit})"] = bits[bit]
     return write(tmp_path / "startup.txt", columns)
 
 
 def test_startup_known_charge(tmp_path):
-    # 10 nA for 221 us from settled supplies to done is 2.21 pC.
+    # 10 nA for 260 us from settled supplies to done is 2.6 pC.
     path = startup_record(tmp_path, stray_na=(10.0, 0.0, 0.0))
     figures = startup.measure(read_table(path, startup.COLUMNS))
-    assert figures["stray_vdd18_first_pc"] == pytest.approx(2.21, rel=0.01)
-    assert figures["stray_charge_pc"] == pytest.approx(2.21, rel=0.01)
+    assert figures["stray_vdd18_first_pc"] == pytest.approx(2.6, rel=0.01)
+    assert figures["stray_charge_pc"] == pytest.approx(2.6, rel=0.01)
     assert "stray_vdd18_first_en_early_pc" in figures
     assert "stray_vdd_first_pc" in figures
 
@@ -186,7 +196,7 @@ def test_startup_known_charge(tmp_path):
 def test_startup_takes_worse_case(tmp_path, strays):
     path = startup_record(tmp_path, stray_na=strays)
     figures = startup.measure(read_table(path, startup.COLUMNS))
-    assert figures["stray_charge_pc"] == pytest.approx(30.0 * 221e-3, rel=0.01)
+    assert figures["stray_charge_pc"] == pytest.approx(30.0 * 260e-3, rel=0.01)
 
 
 def test_startup_one_supply_current(tmp_path):
@@ -196,7 +206,7 @@ def test_startup_one_supply_current(tmp_path):
 
 
 def test_calibration_before_vdd_fails(tmp_path):
-    path = startup_record(tmp_path, done_us=(291, 641, 760))
+    path = startup_record(tmp_path, done_us=(330, 770, 990))
     with pytest.raises(MeasureError):
         startup.measure(read_table(path, startup.COLUMNS))
 
@@ -207,3 +217,33 @@ def test_startup_trim_spread(tmp_path, trims):
     figures = startup.measure(read_table(path, startup.COLUMNS))
     assert figures["trim_spread_lsb"] == 3
     assert figures["trim_vdd_first"] == trims[1]
+
+
+def test_vdd_between_the_first_two_decisions(tmp_path):
+    figures = startup.measure(read_table(startup_record(tmp_path), startup.COLUMNS))
+    assert figures["en_early_first_decision_us"] == pytest.approx(84.5, abs=0.05)
+    assert figures["en_early_second_decision_us"] == pytest.approx(102.5, abs=0.05)
+    assert figures["en_early_vdd_settled_us"] == pytest.approx(95.5, abs=0.05)
+
+
+@pytest.mark.parametrize("shift_us, vdd_late_us", [(-20.0, 986.0), (0.0, 976.0), (0.0, 996.0)])
+def test_vdd_outside_the_first_two_decisions_fails(tmp_path, shift_us, vdd_late_us):
+    path = startup_record(tmp_path, shift_us=shift_us, vdd_late_us=vdd_late_us)
+    with pytest.raises(MeasureError):
+        startup.measure(read_table(path, startup.COLUMNS))
+
+
+def test_startup_without_integrator_reset_fails(tmp_path):
+    table = read_table(startup_record(tmp_path), startup.COLUMNS)
+    table["v(xchan.int_rst18)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        startup.measure(table)
+
+
+def test_startup_garbled_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    lines = open(startup_record(tmp_path)).read().splitlines()
+    lines[500] = lines[500].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_table(str(path), startup.COLUMNS)
