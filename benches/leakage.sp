@@ -1,4 +1,4 @@
-* leakage: idle electrode current with EN low and with the channel armed between pulses
+* leakage: idle electrode current after a code-15 pulse, armed between pulses and with EN low
 .include $ROOT/build/spice/stdcells.spice
 .include $ROOT/spice/controller.spice
 .include $ROOT/spice/channel.spice
@@ -17,16 +17,22 @@ Vref VREFS 0 PWL(0 0 5u {vdd/2})
 Rref VREFS VREF 100
 
 * FORCED ELECTRODE
-* Three levels with EN low, then three with the channel calibrated and armed.
-Vforce FORCE 0 PWL(0 0 5u {vmid} 10u {vmid} {10u+tr} {vlow} 30u {vlow} {30u+tr} {vmid}
-+ 50u {vmid} {50u+tr} {vhigh} 70u {vhigh} {70u+tr} {vmid}
-+ 310u {vmid} {310u+tr} {vlow} 330u {vlow} {330u+tr} {vmid} 350u {vmid} {350u+tr} {vhigh})
+* Each state holds every level for 10 ms, because the sink node takes milliseconds to settle
+* on junction leakage. Armed from 0.4 ms, EN low from 30.42 ms.
+Vforce FORCE 0 PWL(0 0 5u {vmid}
++ 10.4m {vmid} {10.4m+tr} {vlow} 20.4m {vlow} {20.4m+tr} {vhigh}
++ 30.4m {vhigh} {30.4m+tr} {vmid}
++ 40.42m {vmid} {40.42m+tr} {vlow} 50.42m {vlow} {50.42m+tr} {vhigh})
 Velec FORCE ELEC 0
 
 * LOGIC INPUTS
-Vclk CLKS 0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
+* The clock runs through calibration and the pulse, stops for the armed levels, and runs
+* again for 20 cycles around the EN fall. The logic is static while it is stopped, and the
+* clock's edges would otherwise set the time step of the long holds.
+Vclk1 CLKA 0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u 400)
+Vclk2 CLKS CLKA PULSE(0 {vlogic} 30.4005m 5n 5n 495n 1u 20)
 Rclk CLKS CLK 1k
-Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic})
+Ven ENS 0 PWL(0 0 20u 0 {20u+tr} {vlogic} 30.402m {vlogic} {30.402m+tr} 0)
 Ren ENS EN 1k
 Vrange1 RANGE1S 0 0
 Rrange1 RANGE1S RANGE1 1k
@@ -37,8 +43,12 @@ Rcode3 CODES CODE3 1k
 Rcode2 CODES CODE2 1k
 Rcode1 CODES CODE1 1k
 Rcode0 CODES CODE0 1k
-Rcath PH_CATH 0 1k
-Ranod PH_ANOD 0 1k
+
+* One pulse at code 15 latches the code that the armed state holds.
+Vcath CATHS 0 PWL(0 0 340u 0 {340u+tr} {vlogic} 360u {vlogic} {360u+tr} 0)
+Vanod ANODS 0 PWL(0 0 370u 0 {370u+tr} {vlogic} 390u {vlogic} {390u+tr} 0)
+Rcath CATHS PH_CATH 1k
+Ranod ANODS PH_ANOD 1k
 
 * OUTPUT PIN LOADS
 Cdone CAL_DONE 0 50f
@@ -56,8 +66,8 @@ xchan VDD VDDS VDD18 0 IBIAS VREF ELEC CLK EN CODE3 CODE2 CODE1 CODE0 RANGE1 RAN
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd18) v(en) v(cal_done) v(force) i(velec)
-tran 20n 370u 0 0.5u
-wrdata leakage.txt v(vdd18) v(en) v(cal_done) v(force) i(velec)
+save v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(force) i(velec)
+tran 20n 60.42m 0 10u
+wrdata leakage.txt v(vdd18) v(en) v(cal_done) v(ph_cath) v(ph_anod) v(force) i(velec)
 .endc
 .end

@@ -103,43 +103,91 @@ def test_dnl_table_with_missing_codes_fails():
 
 # LEAKAGE
 
-def leakage_record(tmp_path, low_na, armed_na):
-    time = np.linspace(0, 370 * US, 37001)
-    force = pwl(time, [(0, 0), (5, 2.5), (10, 2.5), (10.01, 0.9), (30, 0.9), (30.01, 2.5), (50, 2.5),
-                       (50.01, 4.1), (70, 4.1), (70.01, 2.5), (310, 2.5), (310.01, 0.9), (330, 0.9),
-                       (330.01, 2.5), (350, 2.5), (350.01, 4.1), (370, 4.1)])
-    en = VLOGIC * (time > 80 * US)
-    done = VLOGIC * (time > 291 * US)
+MS = 1e-3
+LEVEL_VOLTS = {"low": 0.9, "mid": 2.5, "high": 4.1}
+ARMED_LEVELS = [(0.0004, 10.4, "mid"), (10.4, 20.4, "low"), (20.4, 30.4, "high")]
+EN_LOW_LEVELS = [(30.4, 40.42, "mid"), (40.42, 50.42, "low"), (50.42, 60.42, "high")]
+
+
+def leakage_record(tmp_path, armed_na, en_low_na, tail_na=0.0, tau_ms=1.0, pulse_ua=(120.0, 120.0),
+                   done_ms=0.29):
+    """Leakage levels are given as {level: nA}; each level starts with a tail decaying with tau."""
+    time = np.unique(np.concatenate((np.linspace(0, 1 * MS, 1001), np.linspace(1 * MS, 60.42 * MS, 5943),
+                                     [level[0] * MS + offset for level in ARMED_LEVELS + EN_LOW_LEVELS
+                                      for offset in (-5e-9, 5e-9)])))
+    force = np.full_like(time, 2.5)
     current = np.zeros_like(time)
-    for (start, stop), value in zip([(10, 30), (30, 50), (50, 70)], low_na):
-        current[(time > start * US) & (time < stop * US)] = value * 1e-9
-    for (start, stop), value in zip([(310, 330), (330, 350), (350, 370)], armed_na):
-        current[(time > start * US) & (time <= stop * US)] = value * 1e-9
+    for levels, values in ((ARMED_LEVELS, armed_na), (EN_LOW_LEVELS, en_low_na)):
+        for start, stop, name in levels:
+            inside = (time > start * MS) & (time <= stop * MS)
+            force[inside] = LEVEL_VOLTS[name]
+            decay = np.exp(-(time[inside] - start * MS) / (tau_ms * MS))
+            current[inside] = (values[name] + tail_na * decay) * 1e-9
+    force[time < 5e-6] = 2.5 * time[time < 5e-6] / 5e-6
+    cath = VLOGIC * ((time > 340 * US) & (time < 360 * US))
+    anod = VLOGIC * ((time > 370 * US) & (time < 390 * US))
+    current[cath > 0] = -pulse_ua[0] * 1e-6
+    current[anod > 0] = pulse_ua[1] * 1e-6
+    en = VLOGIC * ((time > 20 * US) & (time < 30.402 * MS))
+    done = VLOGIC * ((time > done_ms * MS) & (time < 30.405 * MS))
     return write(tmp_path / "leakage.txt", {"time": time, "v(vdd18)": np.full_like(time, VLOGIC),
-                                            "v(en)": en, "v(cal_done)": done, "v(force)": force,
-                                            "i(velec)": current})
+                                            "v(en)": en, "v(cal_done)": done, "v(ph_cath)": cath,
+                                            "v(ph_anod)": anod, "v(force)": force, "i(velec)": current})
+
+
+def leakage_figures(path):
+    return leakage.measure(read_table(path, leakage.COLUMNS))
 
 
 def test_leakage_known_values(tmp_path):
-    path = leakage_record(tmp_path, [1.0, -2.0, 0.5], [0.2, 3.0, -0.1])
-    figures = leakage.measure(read_table(path, leakage.COLUMNS))
-    assert figures["leak_en_low_na"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["leak_armed_na"] == pytest.approx(3.0, rel=1e-3)
-    assert figures["idle_leakage_na"] == pytest.approx(3.0, rel=1e-3)
+    path = leakage_record(tmp_path, {"low": 0.2, "mid": -3.0, "high": 1.5},
+                          {"low": 1.0, "mid": -2.0, "high": 0.5}, tail_na=20.0)
+    figures = leakage_figures(path)
+    assert figures["leak_armed_low_na"] == pytest.approx(0.2, rel=0.01)
+    assert figures["leak_armed_mid_na"] == pytest.approx(3.0, rel=0.01)
+    assert figures["leak_armed_high_na"] == pytest.approx(1.5, rel=0.01)
+    assert figures["leak_armed_na"] == pytest.approx(3.0, rel=0.01)
+    assert figures["leak_en_low_na"] == pytest.approx(2.0, rel=0.01)
+    assert figures["idle_leakage_na"] == pytest.approx(3.0, rel=0.01)
+    assert figures["pulse_cath_ua"] == pytest.approx(120.0, rel=1e-3)
 
 
-def test_leakage_worst_in_either_state(tmp_path):
-    path = leakage_record(tmp_path, [4.0, 0.1, 0.1], [0.2, 1.0, 0.1])
-    figures = leakage.measure(read_table(path, leakage.COLUMNS))
-    assert figures["idle_leakage_na"] == pytest.approx(4.0, rel=1e-3)
+@pytest.mark.parametrize("armed, en_low, worst", [(4.0, 0.1, 4.0), (0.1, 4.0, 4.0)])
+def test_leakage_worst_in_either_state(tmp_path, armed, en_low, worst):
+    path = leakage_record(tmp_path, {"low": 0.1, "mid": 0.2, "high": armed},
+                          {"low": en_low, "mid": 0.2, "high": 0.1})
+    assert leakage_figures(path)["idle_leakage_na"] == pytest.approx(worst, rel=0.01)
+
+
+def test_leakage_still_settling_fails(tmp_path):
+    path = leakage_record(tmp_path, {"low": 0.1, "mid": 0.1, "high": 0.1},
+                          {"low": 0.1, "mid": 0.1, "high": 0.1}, tail_na=50.0, tau_ms=4.0)
+    with pytest.raises(MeasureError):
+        leakage_figures(path)
+
+
+def test_leakage_without_a_pulse_fails(tmp_path):
+    path = leakage_record(tmp_path, {"low": 0.1, "mid": 0.1, "high": 0.1},
+                          {"low": 0.1, "mid": 0.1, "high": 0.1}, pulse_ua=(0.0, 120.0))
+    with pytest.raises(MeasureError):
+        leakage_figures(path)
 
 
 def test_leakage_without_armed_state_fails(tmp_path):
-    path = leakage_record(tmp_path, [1.0, 1.0, 1.0], [1.0, 1.0, 1.0])
-    table = read_table(path, leakage.COLUMNS)
-    table["v(cal_done)"] = np.zeros_like(table["time"])
+    path = leakage_record(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0},
+                          {"low": 1.0, "mid": 1.0, "high": 1.0}, done_ms=61.0)
     with pytest.raises(MeasureError):
-        leakage.measure(table)
+        leakage_figures(path)
+
+
+def test_leakage_garbled_fails(tmp_path):
+    path = leakage_record(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0},
+                          {"low": 1.0, "mid": 1.0, "high": 1.0})
+    lines = open(path).read().splitlines()
+    lines[300] = lines[300].replace("e", "?", 1)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_table(path, leakage.COLUMNS)
 
 
 # STARTUP

@@ -2,12 +2,15 @@
 
 import numpy as np
 
-from waveform import MeasureError, mean, run, table_in_run
+from waveform import MeasureError, crossings, mean, run, table_in_run
 
-COLUMNS = ["time", "v(vdd18)", "v(en)", "v(cal_done)", "v(force)", "i(velec)"]
-PLATEAU_US = 15.0        # a forced level must hold this long
-AVERAGE_US = 5.0         # current averaged over the end of each level
-LEVELS = 3
+COLUMNS = ["time", "v(vdd18)", "v(en)", "v(cal_done)", "v(ph_cath)", "v(ph_anod)", "v(force)", "i(velec)"]
+PLATEAU_US = 2000.0      # a forced level must hold this long
+AVERAGE_US = 1000.0      # current averaged over the end of each level
+SETTLED_SHARE = 0.01     # largest change from the window before, as a share of the current
+SETTLED_FLOOR = 2e-12    # and in amperes, for currents near zero
+PULSE_UA = 60.0          # half of code 15 on the 120 uA range
+LEVELS = ["low", "mid", "high"]
 
 
 def plateaus(time, force):
@@ -26,14 +29,44 @@ def plateaus(time, force):
     return found
 
 
+def phase_current(table, name, sign):
+    """Mean electrode current in the middle half of the first phase on the named enable, in uA."""
+    time = table["time"]
+    level = table[name] - 0.5 * table["v(vdd18)"]
+    rises, falls = crossings(time, level, 0.0, True), crossings(time, level, 0.0, False)
+    if rises.size == 0 or falls.size == 0 or falls[0] <= rises[0]:
+        raise MeasureError(f"no phase on {name}")
+    width = falls[0] - rises[0]
+    return sign * mean(time, table["i(velec)"], rises[0] + 0.25 * width, falls[0] - 0.25 * width) * 1e6
+
+
+def settled_current(time, current, stop):
+    """Mean current over the last AVERAGE_US before stop, refused if it still drifts."""
+    window = AVERAGE_US * 1e-6
+    last = mean(time, current, stop - window, stop)
+    before = mean(time, current, stop - 2 * window, stop - window)
+    if abs(last - before) > SETTLED_SHARE * abs(last) + SETTLED_FLOOR:
+        raise MeasureError(f"current still moving at {stop * 1e3:.2f} ms: {before * 1e9:.4g} nA, then "
+                           f"{last * 1e9:.4g} nA")
+    return last
+
+
 def measure(table):
     time = table["time"]
     half = 0.5 * table["v(vdd18)"]
-    groups = {"en_low": [], "armed": []}
+    figures = {
+        "pulse_cath_ua": phase_current(table, "v(ph_cath)", -1),
+        "pulse_anod_ua": phase_current(table, "v(ph_anod)", 1),
+    }
+    for name in ("pulse_cath_ua", "pulse_anod_ua"):
+        if figures[name] < PULSE_UA:
+            raise MeasureError(f"{name} = {figures[name]:.3g}: no code-15 pulse before the idle levels")
+    pulse_end = crossings(time, table["v(ph_anod)"] - half, 0.0, False)[0]
+
+    groups = {"armed": {}, "en_low": {}}
     for start, stop in plateaus(time, table["v(force)"]):
-        window = (stop - AVERAGE_US * 1e-6, stop)
         at = np.searchsorted(time, stop) - 1
-        if table["v(vdd18)"][at] < 0.9 * np.max(table["v(vdd18)"]):
+        if stop < pulse_end or table["v(vdd18)"][at] < 0.9 * np.max(table["v(vdd18)"]):
             continue
         enabled = table["v(en)"][at] > half[at]
         done = table["v(cal_done)"][at] > half[at]
@@ -43,14 +76,18 @@ def measure(table):
             state = "armed"
         else:
             continue
-        groups[state].append(abs(mean(time, table["i(velec)"], *window)))
+        level = round(float(np.mean(table["v(force)"][(time > start) & (time < stop)])), 3)
+        if level in groups[state]:
+            raise MeasureError(f"level {level:.3g} V forced twice in state {state}")
+        groups[state][level] = abs(settled_current(time, table["i(velec)"], stop))
 
-    figures = {}
     for state, currents in groups.items():
-        if len(currents) < LEVELS:
-            raise MeasureError(f"{len(currents)} forced levels in state {state}, expected {LEVELS}")
-        figures[f"leak_{state}_na"] = max(currents) * 1e9
-    figures["idle_leakage_na"] = max(figures.values())
+        if len(currents) != len(LEVELS):
+            raise MeasureError(f"{len(currents)} forced levels in state {state}, expected {len(LEVELS)}")
+        for name, level in zip(LEVELS, sorted(currents)):
+            figures[f"leak_{state}_{name}_na"] = currents[level] * 1e9
+        figures[f"leak_{state}_na"] = max(currents.values()) * 1e9
+    figures["idle_leakage_na"] = max(figures["leak_armed_na"], figures["leak_en_low_na"])
     return figures
 
 
