@@ -4,7 +4,12 @@
 .include $ROOT/spice/channel.spice
 
 .param tr=10n
+.param tf=10u
 .param vlow=0.9 vmid={vdd/2} vhigh={vdd-0.9}
+
+* Gear integration: the trapezoidal rule leaves the electrode current ringing by tens of nA
+* from step to step after each forced level change, once the holds take 10 us steps.
+.option method=gear
 
 * SUPPLIES
 Vvdd VDD 0 PWL(0 0 5u {vdd})
@@ -20,9 +25,9 @@ Rref VREFS VREF 100
 * Each state holds every level for 10 ms, because the sink node takes milliseconds to settle
 * on junction leakage. Armed from 0.4 ms, EN low from 30.42 ms.
 Vforce FORCE 0 PWL(0 0 5u {vmid}
-+ 10.4m {vmid} {10.4m+tr} {vlow} 20.4m {vlow} {20.4m+tr} {vhigh}
-+ 30.4m {vhigh} {30.4m+tr} {vmid}
-+ 40.42m {vmid} {40.42m+tr} {vlow} 50.42m {vlow} {50.42m+tr} {vhigh})
++ 10.4m {vmid} {10.4m+tf} {vlow} 20.4m {vlow} {20.4m+tf} {vhigh}
++ 30.4m {vhigh} {30.4m+tf} {vmid}
++ 40.42m {vmid} {40.42m+tf} {vlow} 50.42m {vlow} {50.42m+tf} {vhigh})
 Velec FORCE ELEC 0
 
 * LOGIC INPUTS

@@ -126,8 +126,8 @@ def leakage_record(tmp_path, armed_na, en_low_na, tail_na=0.0, tau_ms=1.0, pulse
     force[time < 5e-6] = 2.5 * time[time < 5e-6] / 5e-6
     cath = VLOGIC * ((time > 340 * US) & (time < 360 * US))
     anod = VLOGIC * ((time > 370 * US) & (time < 390 * US))
-    current[cath > 0] = -pulse_ua[0] * 1e-6
-    current[anod > 0] = pulse_ua[1] * 1e-6
+    current[cath > 0] = pulse_ua[0] * 1e-6        # into the pin
+    current[anod > 0] = -pulse_ua[1] * 1e-6
     en = VLOGIC * ((time > 20 * US) & (time < 30.402 * MS))
     done = VLOGIC * ((time > done_ms * MS) & (time < 30.405 * MS))
     return write(tmp_path / "leakage.txt", {"time": time, "v(vdd18)": np.full_like(time, VLOGIC),

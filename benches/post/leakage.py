@@ -55,8 +55,8 @@ def measure(table):
     time = table["time"]
     half = 0.5 * table["v(vdd18)"]
     figures = {
-        "pulse_cath_ua": phase_current(table, "v(ph_cath)", -1),
-        "pulse_anod_ua": phase_current(table, "v(ph_anod)", 1),
+        "pulse_cath_ua": phase_current(table, "v(ph_cath)", 1),       # i(velec) flows into the pin
+        "pulse_anod_ua": phase_current(table, "v(ph_anod)", -1),
     }
     for name in ("pulse_cath_ua", "pulse_anod_ua"):
         if figures[name] < PULSE_UA:
