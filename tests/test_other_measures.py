@@ -201,21 +201,21 @@ def integrator_reset(time, en_us, shift_us=0.0):
     return VLOGIC * reset
 
 
-def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(330, 770, 1190), hold_na=0.0,
-                   trims=(33, 33, 33), shift_us=0.0, vdd_late_us=986.0):
-    time = np.linspace(0, 1220 * US, 122001)
+def startup_record(tmp_path, stray_na=(0.0, 0.0, 0.0), done_us=(330, 770, 1210), hold_na=0.0,
+                   trims=(33, 33, 33), shift_us=0.0, vdd_late_us=1006.0):
+    time = np.linspace(0, 1240 * US, 124001)
     vdd = pwl(time, [(0, 0), (60, 0), (70, 5), (410, 5), (420, 0), (440, 0), (450, 5), (850, 5),
-                     (860, 0), (vdd_late_us, 0), (vdd_late_us + 10, 5), (1220, 5)])
+                     (860, 0), (vdd_late_us, 0), (vdd_late_us + 10, 5), (1240, 5)])
     logic = pwl(time, [(0, 0), (10, 1.8), (410, 1.8), (420, 0), (500, 0), (510, 1.8), (850, 1.8),
-                       (860, 0), (880, 0), (890, 1.8), (1220, 1.8)])
+                       (860, 0), (880, 0), (890, 1.8), (1240, 1.8)])
     en = pwl(time, [(0, 0), (80, 0), (80.01, 1.8), (400, 1.8), (400.01, 0), (520, 0), (520.01, 1.8),
-                    (840, 1.8), (840.01, 0), (900, 0), (900.01, 1.8), (1220, 1.8)])
-    reset = integrator_reset(time, 80) + integrator_reset(time, 520) + integrator_reset(time, 900, shift_us)
+                    (840, 1.8), (840.01, 0), (920, 0), (920.01, 1.8), (1240, 1.8)])
+    reset = integrator_reset(time, 80) + integrator_reset(time, 520) + integrator_reset(time, 920, shift_us)
     done = np.zeros_like(time)
     current = np.zeros_like(time)
     bits = {bit: np.zeros_like(time) for bit in range(6)}
-    windows = [(70, 400), (510, 840), (vdd_late_us + 10, 1220)]
-    holds = [(40, 60), (480, 500), (965, vdd_late_us)]
+    windows = [(70, 400), (510, 840), (vdd_late_us + 10, 1240)]
+    holds = [(40, 60), (480, 500), (985, vdd_late_us)]
     for (start, stop), finish, stray, (h0, h1), trim in zip(windows, done_us, stray_na, holds, trims):
         inside = (time > finish * US) & (time < stop * US)
         done[inside] = 1.8
@@ -254,7 +254,7 @@ def test_startup_one_supply_current(tmp_path):
 
 
 def test_calibration_before_vdd_fails(tmp_path):
-    path = startup_record(tmp_path, done_us=(330, 770, 990))
+    path = startup_record(tmp_path, done_us=(330, 770, 1010))
     with pytest.raises(MeasureError):
         startup.measure(read_table(path, startup.COLUMNS))
 
@@ -274,7 +274,8 @@ def test_vdd_between_the_first_two_decisions(tmp_path):
     assert figures["en_early_vdd_settled_us"] == pytest.approx(95.5, abs=0.05)
 
 
-@pytest.mark.parametrize("shift_us, vdd_late_us", [(-20.0, 986.0), (0.0, 976.0), (0.0, 996.0)])
+@pytest.mark.parametrize("shift_us, vdd_late_us", [(-20.0, 1006.0), (7.0, 1006.0), (0.0, 996.0),
+                                                   (0.0, 1016.0)])
 def test_vdd_outside_the_first_two_decisions_fails(tmp_path, shift_us, vdd_late_us):
     path = startup_record(tmp_path, shift_us=shift_us, vdd_late_us=vdd_late_us)
     with pytest.raises(MeasureError):
