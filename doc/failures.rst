@@ -185,3 +185,31 @@ source_mirror's netlist, and make rebuilt that netlist only when source_mirror's
 schematic changed. A bench then ran an old mirror core beside a new one (the legs bench read
 +31 % instead of 2 %). Every leaf netlist now keeps its own subcircuit only, and the
 simulator takes each child from the child's own netlist.
+
+Co-simulation time reversal behind a sharp filter edge
+------------------------------------------------------
+
+With the first glitch filter the co-simulated controller logged "time reversal" in the
+Icarus bridge at each anodic phase start, which voids a run. A series resistor into the
+filter's output wire slows the edge the bridge sees: 600 kOhm cleared the pulse bench but
+not a supply collapse in the startup bench, and a short deck with the same bridges was clean
+at 300 to 450 kOhm and from 2 MOhm up, but not at 0.6 to 1.6 MOhm. 300 kOhm is built; 2.5
+MOhm would have added 29 ns of width error. This is a workaround of the simulator
+interaction found by trial, not a proven cure, so a whole-channel run that logs the error
+again points here first.
+
+Power-on reset model error at slow and cold
+-------------------------------------------
+
+The reset's long charging devices at W = 0.42 um, L = 20 um fall in a bin of the kit's ss
+pfet model with a negative Pclm at 0 C, which plain ngspice stops on. They are 0.55 um wide
+now; the release level moved by less than 10 mV (por bench).
+
+Integrator output above VDD after calibration
+---------------------------------------------
+
+The last of the six known-sign trials leaves the integrator saturated, and it is powered
+down in that state: its output rests at 5.5 V with VDD at 5 V (pulse bench, tt), held by a
+drain junction. No row sees it. Ending the sequence with the integrator reset closed before
+power-down would park it at the reference; it is listed in signoff/pending
+(integrator_park).
