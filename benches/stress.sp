@@ -84,7 +84,7 @@ XDUMP VDDS 0 VREF IBP_MIR DUMP dump_buffer
 
 .control
 set num_threads=1
-save v(vdds) v(feed) v(vgn) v(xmir.xcore.diode_d) v(xmir.xcore.base_d) v(elec)
+save v(vref) v(vdds) v(feed) v(vgn) v(xmir.xcore.diode_d) v(xmir.xcore.base_d) v(elec)
 tran 5n 35u 0 20n
 let gs = v(vdds) - v(feed)
 let gd_diode = v(xmir.xcore.diode_d) - v(feed)
@@ -108,6 +108,14 @@ if vecmax(v(vgn)) > peak
   let peak = vecmax(v(vgn))
 end
 let peak_gs = vecmax(gs)
+* The openings must have happened: the mirror conducting and the sink pulling ELEC down.
+let opened = 1
+if peak_gs < 0.8
+  let opened = 0
+end
+if vecmin(v(elec)) > v(vref)[0] - 1
+  let opened = 0
+end
 let peak_gd = vecmax(gd_base)
 let peak_ds = vecmax(ds_base)
 echo "mirror_vgd_peak_v = $&peak_gd"
@@ -115,7 +123,11 @@ echo "mirror_vsd_peak_v = $&peak_ds"
 let elec_low = vecmin(v(elec))
 echo "mirror_vsg_peak_v = $&peak_gs"
 echo "elec_min_v = $&elec_low"
-echo "thin_oxide_peak_v = $&peak"
+if opened > 0
+  echo "thin_oxide_peak_v = $&peak"
+else
+  echo "thin_oxide_peak_v = failed"
+end
 .endc
 
 .end
