@@ -6,8 +6,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl stdcells clean
-all: netlists rtl stdcells
+.PHONY: all netlists rtl stdcells layout clean
+all: netlists rtl stdcells layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	grep -q '^\.subckt $* ' build/xschem/raw/$*.spice
 	awk '/^\.subckt $* / { keep = 1 } keep { print } keep && /^\.ends/ { exit }' \
 	  build/xschem/raw/$*.spice > $@
+
+# CORE LAYOUT
+# Magic reports a script error or a DRC error only in its log, so the log is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1
+	! grep -E '^(ERR|DRC):' build/layout/$*.log
+	test -s $@
 
 # CONTROLLER FOR CO-SIMULATION
 rtl: build/rtl/controller.vvp

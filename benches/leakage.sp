@@ -1,6 +1,7 @@
 * leakage: idle electrode current after a code-15 pulse, armed between pulses and with EN low
 .include $ROOT/build/spice/stdcells.spice
 .include $ROOT/spice/controller.spice
+.include $ROOT/build/xschem/sink_dac.spice
 .include $ROOT/spice/channel.spice
 
 .param tr=10n

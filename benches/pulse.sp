@@ -1,6 +1,7 @@
 * pulse: whole channel, calibration and cathodic-first pulses at codes 15, 8 and 4
 .include $ROOT/build/spice/stdcells.spice
 .include $ROOT/spice/controller.spice
+.include $ROOT/build/xschem/sink_dac.spice
 .include $ROOT/spice/channel.spice
 
 .param tr=10n

@@ -1,6 +1,7 @@
 * startup: electrode charge through power-up, both supply orders and EN high before VDD
 .include $ROOT/build/spice/stdcells.spice
 .include $ROOT/spice/controller.spice
+.include $ROOT/build/xschem/sink_dac.spice
 .include $ROOT/spice/channel.spice
 
 .param tr=10n

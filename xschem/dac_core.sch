@@ -104,19 +104,6 @@ N 3180 90 3340 90 {lab=VGN}
 N 3340 90 3500 90 {lab=VGN}
 N 3500 90 3660 90 {lab=VGN}
 N 3660 90 3820 90 {lab=VGN}
-T {WIRE LOADS} -260 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} -180 -140 0 0 {name=CW_SCASC m=1 value=0.3p}
-N -180 -170 -120 -170 {lab=S_CASC}
-C {devices/lab_pin.sym} -180 -110 0 0 {name=l1 lab=VSS}
-T {S drain line over the array} -330 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} -180 120 0 0 {name=CW_VGN m=1 value=0.5p}
-N -180 90 -120 90 {lab=VGN}
-C {devices/lab_pin.sym} -180 150 0 0 {name=l2 lab=VSS}
-T {gate line over 121 cells} -330 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4040 -140 0 0 {name=CW_FCASC m=1 value=0.3p}
-N 3980 -170 4040 -170 {lab=F_CASC}
-C {devices/lab_pin.sym} 4040 -110 0 0 {name=l3 lab=VSS}
-T {F drain line over the array} 4000 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=MC_S_A0 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU_S_A0 W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 -70 20 -30 {lab=MID_S_A0}

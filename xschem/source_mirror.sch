@@ -47,17 +47,30 @@ N -420 100 -420 130 {lab=IBP}
 N -420 130 -380 130 {lab=IBP}
 N -380 130 -380 170 {lab=IBP}
 C {devices/iopin.sym} -380 170 1 0 {name=p4 lab=IBP}
-T {POWER-DOWN} -240 -120 0 0 0.4 0.4 {}
-T {VCP stays biased while the mirror is off, so the diode cascode conducts as soon as
-F pulls FEED and no mirror unit sees more than its working Vsg at a pulse opening.} -240 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 260 0 0 {name=MOFF_GATE W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {parks the mirror gates at VDDS} -160 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -180 230 0 1 {name=l9 lab=VDDS}
-N -180 260 -160 260 {lab=VDDS}
-C {devices/lab_pin.sym} -160 260 0 1 {name=l10 lab=VDDS}
-C {devices/lab_pin.sym} -220 260 0 0 {name=l11 lab=M_ON}
-N -180 290 -180 320 {lab=FEED}
-C {devices/lab_pin.sym} -180 320 0 0 {name=l12 lab=FEED}
+T {KEEP-ALIVE} -240 -120 0 0 0.4 0.4 {}
+T {VCP stays biased and a few uA keep the mirror conducting while it is off, so at a
+pulse opening no unit sees more than its working Vsg and Vsd, and the idle output can
+be steered into DUMP without pulling the unit drains down through the cascodes.} -240 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 200 0 0 {name=l12 lab=FEED}
+N -180 200 -180 230 {lab=FEED}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 260 0 0 {name=MKEEP1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -220 260 0 0 {name=l11 lab=M_ON_B}
+N -180 260 -160 260 {lab=VSS}
+C {devices/lab_pin.sym} -160 260 0 1 {name=l9 lab=VSS}
+N -180 290 -180 310 {lab=KEEP1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 340 0 0 {name=MKEEP2 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -220 340 0 0 {name=l13 lab=M_ON_B}
+N -180 340 -160 340 {lab=VSS}
+C {devices/lab_pin.sym} -160 340 0 1 {name=l14 lab=VSS}
+N -180 370 -180 390 {lab=KEEP2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 420 0 0 {name=MKEEP3 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -220 420 0 0 {name=l15 lab=M_ON_B}
+N -180 420 -160 420 {lab=VSS}
+C {devices/lab_pin.sym} -160 420 0 1 {name=l16 lab=VSS}
+N -180 450 -180 480 {lab=VSS}
+C {devices/lab_pin.sym} -180 480 0 0 {name=l17 lab=VSS}
+T {three L 20 in series: 1 to 5 uA over
+corners with the gates at VDDS} -140 380 0 0 0.2 0.2 {}
 T {TRIM-LEG CASCODE SWITCHES} 0 -480 0 0 0.4 0.4 {}
 T {An on leg gets VCP on its cascode gate, an off leg is parked at VDDS.} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MT5_ON W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -190,71 +203,87 @@ C {devices/lab_pin.sym} 1360 260 0 0 {name=l94 lab=M_CAL_B}
 N 1400 260 1420 260 {lab=VDDS}
 C {devices/lab_pin.sym} 1420 260 0 1 {name=l95 lab=VDDS}
 N 1400 290 1400 330 {lab=CALN}
-T {WIRE LOADS} -440 460 0 0 0.4 0.4 {}
-T {Pin wires and the control wires from the level shifters.} -440 500 0 0 0.2 0.2 {}
-C {devices/capa.sym} -440 600 0 0 {name=CW_ELEC m=1 value=50f}
-C {devices/lab_pin.sym} -440 570 0 0 {name=lc0 lab=ELEC}
-C {devices/lab_pin.sym} -440 630 0 0 {name=lc1 lab=VSS}
-C {devices/capa.sym} -340 600 0 0 {name=CW_CALN m=1 value=50f}
-C {devices/lab_pin.sym} -340 570 0 0 {name=lc2 lab=CALN}
-C {devices/lab_pin.sym} -340 630 0 0 {name=lc3 lab=VSS}
-C {devices/capa.sym} -240 600 0 0 {name=CW_M_ON m=1 value=30f}
-C {devices/lab_pin.sym} -240 570 0 0 {name=lc4 lab=M_ON}
-C {devices/lab_pin.sym} -240 630 0 0 {name=lc5 lab=VSS}
-C {devices/capa.sym} -140 600 0 0 {name=CW_M_ON_B m=1 value=30f}
-C {devices/lab_pin.sym} -140 570 0 0 {name=lc6 lab=M_ON_B}
-C {devices/lab_pin.sym} -140 630 0 0 {name=lc7 lab=VSS}
-C {devices/capa.sym} -40 600 0 0 {name=CW_ANOD m=1 value=30f}
-C {devices/lab_pin.sym} -40 570 0 0 {name=lc8 lab=ANOD}
-C {devices/lab_pin.sym} -40 630 0 0 {name=lc9 lab=VSS}
-C {devices/capa.sym} 60 600 0 0 {name=CW_ANOD_B m=1 value=30f}
-C {devices/lab_pin.sym} 60 570 0 0 {name=lc10 lab=ANOD_B}
-C {devices/lab_pin.sym} 60 630 0 0 {name=lc11 lab=VSS}
-C {devices/capa.sym} 160 600 0 0 {name=CW_M_CAL m=1 value=30f}
-C {devices/lab_pin.sym} 160 570 0 0 {name=lc12 lab=M_CAL}
-C {devices/lab_pin.sym} 160 630 0 0 {name=lc13 lab=VSS}
-C {devices/capa.sym} 260 600 0 0 {name=CW_M_CAL_B m=1 value=30f}
-C {devices/lab_pin.sym} 260 570 0 0 {name=lc14 lab=M_CAL_B}
-C {devices/lab_pin.sym} 260 630 0 0 {name=lc15 lab=VSS}
-C {devices/capa.sym} 360 600 0 0 {name=CW_T0 m=1 value=30f}
-C {devices/lab_pin.sym} 360 570 0 0 {name=lc16 lab=T0}
-C {devices/lab_pin.sym} 360 630 0 0 {name=lc17 lab=VSS}
-C {devices/capa.sym} 460 600 0 0 {name=CW_T0_B m=1 value=30f}
-C {devices/lab_pin.sym} 460 570 0 0 {name=lc18 lab=T0_B}
-C {devices/lab_pin.sym} 460 630 0 0 {name=lc19 lab=VSS}
-C {devices/capa.sym} 560 600 0 0 {name=CW_T1 m=1 value=30f}
-C {devices/lab_pin.sym} 560 570 0 0 {name=lc20 lab=T1}
-C {devices/lab_pin.sym} 560 630 0 0 {name=lc21 lab=VSS}
-C {devices/capa.sym} -440 760 0 0 {name=CW_T1_B m=1 value=30f}
-C {devices/lab_pin.sym} -440 730 0 0 {name=lc22 lab=T1_B}
-C {devices/lab_pin.sym} -440 790 0 0 {name=lc23 lab=VSS}
-C {devices/capa.sym} -340 760 0 0 {name=CW_T2 m=1 value=30f}
-C {devices/lab_pin.sym} -340 730 0 0 {name=lc24 lab=T2}
-C {devices/lab_pin.sym} -340 790 0 0 {name=lc25 lab=VSS}
-C {devices/capa.sym} -240 760 0 0 {name=CW_T2_B m=1 value=30f}
-C {devices/lab_pin.sym} -240 730 0 0 {name=lc26 lab=T2_B}
-C {devices/lab_pin.sym} -240 790 0 0 {name=lc27 lab=VSS}
-C {devices/capa.sym} -140 760 0 0 {name=CW_T3 m=1 value=30f}
-C {devices/lab_pin.sym} -140 730 0 0 {name=lc28 lab=T3}
-C {devices/lab_pin.sym} -140 790 0 0 {name=lc29 lab=VSS}
-C {devices/capa.sym} -40 760 0 0 {name=CW_T3_B m=1 value=30f}
-C {devices/lab_pin.sym} -40 730 0 0 {name=lc30 lab=T3_B}
-C {devices/lab_pin.sym} -40 790 0 0 {name=lc31 lab=VSS}
-C {devices/capa.sym} 60 760 0 0 {name=CW_T4 m=1 value=30f}
-C {devices/lab_pin.sym} 60 730 0 0 {name=lc32 lab=T4}
-C {devices/lab_pin.sym} 60 790 0 0 {name=lc33 lab=VSS}
-C {devices/capa.sym} 160 760 0 0 {name=CW_T4_B m=1 value=30f}
-C {devices/lab_pin.sym} 160 730 0 0 {name=lc34 lab=T4_B}
-C {devices/lab_pin.sym} 160 790 0 0 {name=lc35 lab=VSS}
-C {devices/capa.sym} 260 760 0 0 {name=CW_T5 m=1 value=30f}
-C {devices/lab_pin.sym} 260 730 0 0 {name=lc36 lab=T5}
-C {devices/lab_pin.sym} 260 790 0 0 {name=lc37 lab=VSS}
-C {devices/capa.sym} 360 760 0 0 {name=CW_T5_B m=1 value=30f}
-C {devices/lab_pin.sym} 360 730 0 0 {name=lc38 lab=T5_B}
-C {devices/lab_pin.sym} 360 790 0 0 {name=lc39 lab=VSS}
-C {devices/capa.sym} 460 760 0 0 {name=CW_HALF m=1 value=30f}
-C {devices/lab_pin.sym} 460 730 0 0 {name=lc40 lab=HALF}
-C {devices/lab_pin.sym} 460 790 0 0 {name=lc41 lab=VSS}
-C {devices/capa.sym} 560 760 0 0 {name=CW_HALF_B m=1 value=30f}
-C {devices/lab_pin.sym} 560 730 0 0 {name=lc42 lab=HALF_B}
-C {devices/lab_pin.sym} 560 790 0 0 {name=lc43 lab=VSS}
+T {STEERING} 1560 120 0 0 0.4 0.4 {}
+N 1400 200 1600 200 {lab=OUT}
+N 1600 200 1600 230 {lab=OUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 260 0 0 {name=MSTEER_A W=20 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 260 0 0 {name=l96 lab=ANOD}
+N 1600 260 1620 260 {lab=VDDS}
+C {devices/lab_pin.sym} 1620 260 0 1 {name=l97 lab=VDDS}
+N 1600 290 1600 320 {lab=STEER_MID}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 350 0 0 {name=MSTEER_C W=20 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 350 0 0 {name=l98 lab=M_CAL}
+N 1600 350 1620 350 {lab=VDDS}
+C {devices/lab_pin.sym} 1620 350 0 1 {name=l99 lab=VDDS}
+N 1600 380 1600 420 {lab=DUMP}
+C {devices/iopin.sym} 1600 420 1 0 {name=p27 lab=DUMP}
+T {open while ANOD or M_CAL is closed;
+240 uA at about 0.3 V} 1640 290 0 0 0.2 0.2 {}
+T {WIRE LOADS} -440 620 0 0 0.4 0.4 {}
+T {Pin wires and the control wires from the level shifters.} -440 660 0 0 0.2 0.2 {}
+C {devices/capa.sym} -440 760 0 0 {name=CW_ELEC m=1 value=50f}
+C {devices/lab_pin.sym} -440 730 0 0 {name=lc0 lab=ELEC}
+C {devices/lab_pin.sym} -440 790 0 0 {name=lc1 lab=VSS}
+C {devices/capa.sym} -340 760 0 0 {name=CW_CALN m=1 value=50f}
+C {devices/lab_pin.sym} -340 730 0 0 {name=lc2 lab=CALN}
+C {devices/lab_pin.sym} -340 790 0 0 {name=lc3 lab=VSS}
+C {devices/capa.sym} -240 760 0 0 {name=CW_M_ON m=1 value=30f}
+C {devices/lab_pin.sym} -240 730 0 0 {name=lc4 lab=M_ON}
+C {devices/lab_pin.sym} -240 790 0 0 {name=lc5 lab=VSS}
+C {devices/capa.sym} -140 760 0 0 {name=CW_M_ON_B m=1 value=30f}
+C {devices/lab_pin.sym} -140 730 0 0 {name=lc6 lab=M_ON_B}
+C {devices/lab_pin.sym} -140 790 0 0 {name=lc7 lab=VSS}
+C {devices/capa.sym} -40 760 0 0 {name=CW_ANOD m=1 value=30f}
+C {devices/lab_pin.sym} -40 730 0 0 {name=lc8 lab=ANOD}
+C {devices/lab_pin.sym} -40 790 0 0 {name=lc9 lab=VSS}
+C {devices/capa.sym} 60 760 0 0 {name=CW_ANOD_B m=1 value=30f}
+C {devices/lab_pin.sym} 60 730 0 0 {name=lc10 lab=ANOD_B}
+C {devices/lab_pin.sym} 60 790 0 0 {name=lc11 lab=VSS}
+C {devices/capa.sym} 160 760 0 0 {name=CW_M_CAL m=1 value=30f}
+C {devices/lab_pin.sym} 160 730 0 0 {name=lc12 lab=M_CAL}
+C {devices/lab_pin.sym} 160 790 0 0 {name=lc13 lab=VSS}
+C {devices/capa.sym} 260 760 0 0 {name=CW_M_CAL_B m=1 value=30f}
+C {devices/lab_pin.sym} 260 730 0 0 {name=lc14 lab=M_CAL_B}
+C {devices/lab_pin.sym} 260 790 0 0 {name=lc15 lab=VSS}
+C {devices/capa.sym} 360 760 0 0 {name=CW_T0 m=1 value=30f}
+C {devices/lab_pin.sym} 360 730 0 0 {name=lc16 lab=T0}
+C {devices/lab_pin.sym} 360 790 0 0 {name=lc17 lab=VSS}
+C {devices/capa.sym} 460 760 0 0 {name=CW_T0_B m=1 value=30f}
+C {devices/lab_pin.sym} 460 730 0 0 {name=lc18 lab=T0_B}
+C {devices/lab_pin.sym} 460 790 0 0 {name=lc19 lab=VSS}
+C {devices/capa.sym} 560 760 0 0 {name=CW_T1 m=1 value=30f}
+C {devices/lab_pin.sym} 560 730 0 0 {name=lc20 lab=T1}
+C {devices/lab_pin.sym} 560 790 0 0 {name=lc21 lab=VSS}
+C {devices/capa.sym} -440 920 0 0 {name=CW_T1_B m=1 value=30f}
+C {devices/lab_pin.sym} -440 890 0 0 {name=lc22 lab=T1_B}
+C {devices/lab_pin.sym} -440 950 0 0 {name=lc23 lab=VSS}
+C {devices/capa.sym} -340 920 0 0 {name=CW_T2 m=1 value=30f}
+C {devices/lab_pin.sym} -340 890 0 0 {name=lc24 lab=T2}
+C {devices/lab_pin.sym} -340 950 0 0 {name=lc25 lab=VSS}
+C {devices/capa.sym} -240 920 0 0 {name=CW_T2_B m=1 value=30f}
+C {devices/lab_pin.sym} -240 890 0 0 {name=lc26 lab=T2_B}
+C {devices/lab_pin.sym} -240 950 0 0 {name=lc27 lab=VSS}
+C {devices/capa.sym} -140 920 0 0 {name=CW_T3 m=1 value=30f}
+C {devices/lab_pin.sym} -140 890 0 0 {name=lc28 lab=T3}
+C {devices/lab_pin.sym} -140 950 0 0 {name=lc29 lab=VSS}
+C {devices/capa.sym} -40 920 0 0 {name=CW_T3_B m=1 value=30f}
+C {devices/lab_pin.sym} -40 890 0 0 {name=lc30 lab=T3_B}
+C {devices/lab_pin.sym} -40 950 0 0 {name=lc31 lab=VSS}
+C {devices/capa.sym} 60 920 0 0 {name=CW_T4 m=1 value=30f}
+C {devices/lab_pin.sym} 60 890 0 0 {name=lc32 lab=T4}
+C {devices/lab_pin.sym} 60 950 0 0 {name=lc33 lab=VSS}
+C {devices/capa.sym} 160 920 0 0 {name=CW_T4_B m=1 value=30f}
+C {devices/lab_pin.sym} 160 890 0 0 {name=lc34 lab=T4_B}
+C {devices/lab_pin.sym} 160 950 0 0 {name=lc35 lab=VSS}
+C {devices/capa.sym} 260 920 0 0 {name=CW_T5 m=1 value=30f}
+C {devices/lab_pin.sym} 260 890 0 0 {name=lc36 lab=T5}
+C {devices/lab_pin.sym} 260 950 0 0 {name=lc37 lab=VSS}
+C {devices/capa.sym} 360 920 0 0 {name=CW_T5_B m=1 value=30f}
+C {devices/lab_pin.sym} 360 890 0 0 {name=lc38 lab=T5_B}
+C {devices/lab_pin.sym} 360 950 0 0 {name=lc39 lab=VSS}
+C {devices/capa.sym} 460 920 0 0 {name=CW_HALF m=1 value=30f}
+C {devices/lab_pin.sym} 460 890 0 0 {name=lc40 lab=HALF}
+C {devices/lab_pin.sym} 460 950 0 0 {name=lc41 lab=VSS}
+C {devices/capa.sym} 560 920 0 0 {name=CW_HALF_B m=1 value=30f}
+C {devices/lab_pin.sym} 560 890 0 0 {name=lc42 lab=HALF_B}
+C {devices/lab_pin.sym} 560 950 0 0 {name=lc43 lab=VSS}
