@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
 .PHONY: all netlists rtl stdcells clean
-all: netlists rtl stdcells
+all: netlists rtl stdcells layout
 
 netlists: $(NETLISTS)
 
@@ -71,3 +71,17 @@ crossings: all
 	     signoff sim crossings/crossings.toml {} --corner $$corner --samples 0; \
 	   done > build/crossings/{}.log 2>&1'
 	cat build/crossings/*.log
+
+# LAYOUT
+# Magic writes the generated device cells beside the top cell, so each run starts from an
+# empty folder.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: build/layout/mirror_core.mag
+
+build/layout/mirror_core.mag: layout/mirror_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
+	@grep -E '^(ERR|DRC)' build/layout/magic.log || true
+	@! grep -q '^ERR' build/layout/magic.log
+	test -s build/layout/mirror_core.gds

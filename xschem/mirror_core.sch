@@ -203,16 +203,3 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l44 lab=CG_HALF}
 N 2020 200 2040 200 {lab=VDDS}
 C {devices/lab_pin.sym} 2040 200 0 1 {name=l45 lab=VDDS}
 N 2020 230 2020 820 {lab=OUT}
-T {WIRE LOADS} -40 900 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 1000 0 0 {name=CW_FEED m=1 value=0.3p}
-C {devices/lab_pin.sym} 100 970 0 0 {name=l90 lab=FEED}
-C {devices/lab_pin.sym} 100 1030 0 0 {name=l91 lab=VSS}
-T {gate line over 229 units} 130 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1000 0 0 {name=CW_OUT m=1 value=0.2p}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l92 lab=OUT}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l93 lab=VSS}
-T {cascode drain line} 430 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1000 0 0 {name=CW_VCP m=1 value=0.1p}
-C {devices/lab_pin.sym} 700 970 0 0 {name=l94 lab=VCP}
-C {devices/lab_pin.sym} 700 1030 0 0 {name=l95 lab=VSS}
-T {cascode gate line} 730 1000 0 0 0.2 0.2 {}
