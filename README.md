@@ -73,8 +73,8 @@ electrode.
 Every leaf is an xschem schematic drawn by hand, with the reason for each size beside the
 device and estimated wire loads drawn as capacitors. In the two cores the units of one
 group share their drain node and are drawn as one kit device with mult = units, which
-carries one area-scaled mismatch draw and keeps whole-channel runs short. The cores are not
-drawn in layout yet.
+carries one area-scaled mismatch draw and keeps whole-channel runs short. The mirror core
+is drawn in layout and signed off on its own (below). The DAC core is not drawn yet.
 
 ## Ports
 
@@ -167,10 +167,47 @@ six known-sign trials at the end codes, then a cathodic and an anodic phase at c
 ![pulse bench at tt](doc/pulse_tt.png)
 
 The figures not met and the parts not yet built are listed in signoff/pending: the Verilog-A
-model, the controller's flow, the drawn cores with their extracted runs, the layout, model
-and logic faults, the datasheet, the trim-leg weights at slow and fast, steering the mirror
+model, the controller's flow, the DAC core's layout and the extracted channel runs, the
+model and logic faults, the datasheet, the trim-leg weights at slow and fast, steering the mirror
 output between phases, the VCN buffer, and the integrator's resting level after
 calibration.
+
+## Mirror core layout
+
+layout/mirror_core.tcl draws the mirror core in Magic with the kit's device generators, and
+`make layout` writes build/layout/mirror_core.mag and its GDS from it.
+
+![mirror core layout](doc/mirror_core_layout.png)
+
+The 207 units (W 4.4 um, L 4 um) form one array of 23 by 9 inside a ring of dummy units
+whose terminals are all on VDDS. Diode and base units alternate, and the trim legs T5 to T2
+are placed in pairs that are point-symmetric about the centre unit (T2), so every group has
+its centroid at the centre of the array. Each column carries eight vertical metal2 tracks
+(VDDS, FEED and the six drain nets), every unit reaches them through the same stubs, and
+the tracks end on metal3 buses above the array. The long fractional legs sit in two rows
+below the array, each row symmetric about the array's centre line. One n-well holds all
+thin-oxide devices, with an n-tap ring and n-tap lines through every fourth column gap to
+keep each p-diffusion within 15 um of a tap. The thick-oxide cascodes (MDC and MBC drawn as
+10 and 8 fingers) sit above the buses in their own well and ring, and a p-tap ring on VSS
+surrounds the block.
+
+signoff/mirror_core.toml signs the cell off on its extracted netlist (capacitance only) at
+the channel's three corners. Its row is the trim step from benches/mirror_step.sp, which
+sets all 64 TRIM codes at the 120 uA feed of code 15, range 1, with VCP at VDD - 1.6 V,
+OUT at VDD/2 and the half-step leg off. Steps are in % of the feed current.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| smallest / largest trim step | >= 0.15 / <= 0.3 % | 0.233 / 0.255 % | 0.212 / 0.262 % | 0.247 / 0.261 % |
+| ratio error at TRIM 0 / TRIM 63 | | -7.85 / 7.93 % | -7.83 / 7.97 % | -7.86 / 7.89 % |
+
+The run passes DRC (the kit's KLayout deck and Magic's full rules), LVS and the row, and
+LVS catches the planted layout fault (tests/faults/mirror_table_typo.patch). The cell
+covers 21,513 um2. Magic extracts 3,224 fF of wiring capacitance in all. FEED carries
+986 fF of it, OUT 55 fF and VCP 62 fF, against the 300, 200 and 100 fF that the schematic
+estimated. Those estimates are removed from the schematic, and signoff/channel.toml does
+not point at the layout yet, so the whole-channel benches still simulate the schematic
+core, now without its wire loads.
 
 ## Running it
 
@@ -190,7 +227,8 @@ block's shortest bench at the crossings, outside CI.
 ## Tools
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, the sky130A PDK
-under `PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (for the plot), and
+under `PDK_ROOT`, Magic for the layout, Python 3 with numpy, scipy, pytest and matplotlib
+(for the plot), the klayout Python module for the layout picture, and
 `signoff`, the machine's sign-off command, which judges every row of
 signoff/channel.limits.toml and the project's own rows over the corners and mismatch
 samples. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
