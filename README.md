@@ -202,9 +202,9 @@ OUT at VDD/2 and the half-step leg off. Steps are in % of the feed current.
 | ratio error at TRIM 0 / TRIM 63 | | -7.85 / 7.93 % | -7.83 / 7.97 % | -7.86 / 7.89 % |
 
 Every unit is its own device in the extracted netlist, so each gets its own mismatch draw.
-Over 16 fixed-seed samples at tt the steps range from 0.11 to 0.36 % (sigma 0.05 %), most
-of it at the major carries, where T5 meets the sum of the smaller legs. The unit size sets
-this spread, and the row is held at the corners only.
+Over 16 fixed-seed samples at tt the smallest and largest steps range from 0.11 to 0.36 %
+(sigma 0.05 %), outside the row's limits. The unit size sets this spread, and the row is
+held at the corners only.
 
 The run passes DRC (the kit's KLayout deck and Magic's full rules), LVS and the row, and
 LVS catches the planted layout fault (tests/faults/mirror_table_typo.patch). The cell
