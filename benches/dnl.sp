@@ -1,5 +1,6 @@
 Sink and source currents over the 16 codes of the 120 uA range
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}

@@ -1,5 +1,6 @@
 Amplitude against electrode voltage, code 15 of the 120 uA range, and the 240 uA range into 5 kOhm
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}

@@ -1,4 +1,5 @@
 Trim-leg weights of the source mirror at codes 4 and 15 of the 120 uA range
+.include $ROOT/build/xschem/source_mirror.spice
 
 * SUPPLIES
 VDDS VDDS 0 {vdd}

@@ -1,5 +1,6 @@
 Loop gain of the DAC gate-line amplifier, code 15 of the 120 uA range, S and F conducting
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}

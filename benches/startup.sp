@@ -2,6 +2,7 @@
 .include $ROOT/build/spice/stdcells.spice
 .include $ROOT/spice/controller.spice
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 .include $ROOT/spice/channel.spice
 
 .param tr=10n

@@ -1,5 +1,6 @@
 Largest thin-oxide terminal voltage at pulse openings, code 15 of the 120 and 240 uA ranges
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 
 .param tr=10n t1=2u t2=12u t3=20u t4=30u
 

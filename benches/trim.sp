@@ -1,5 +1,6 @@
 Source mirror trim span and steps against the sink DAC, code 15 of the 120 uA range
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}

@@ -1,5 +1,6 @@
 Source-to-sink ratio before trim (TRIM 32, half-step leg off) at codes 15, 8 and 4 of the 120 uA range
 .include $ROOT/build/xschem/sink_dac.spice
+.include $ROOT/build/xschem/source_mirror.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}

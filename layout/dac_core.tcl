@@ -304,6 +304,7 @@ gds write dac_core.gds
 } err]} { puts "ERR: $err" }
 
 select top cell
+drc style drc(full)
 drc check
 drc catchup
 puts "DRC [drc listall count]"
