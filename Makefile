@@ -6,8 +6,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl stdcells layout clean
-all: netlists rtl stdcells layout
+.PHONY: all netlists rtl stdcells layout extracted clean
+all: netlists rtl stdcells layout extracted
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,15 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1
 	! grep -E '^(ERR|DRC):' build/layout/$*.log
 	test -s $@
+
+# EXTRACTED CORES FOR THE CHANNEL RUNS
+# signoff extract writes Magic's netlist of a core; the channel runs use it with the units of
+# a group merged into one device and the shorted dummies dropped, which keeps every run short.
+extracted: $(LAYOUTS:%=build/extracted/%.reduced.spice)
+
+build/extracted/%.reduced.spice: build/layout/%.mag build/xschem/%.spice scripts/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_parallel.py build/extracted/$*.spice > $@
 
 # CONTROLLER FOR CO-SIMULATION
 rtl: build/rtl/controller.vvp
