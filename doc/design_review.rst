@@ -277,9 +277,12 @@ Review of the schematic channel
        code 1).
      - blocks the 0.2 % stretch
      - The sink's switch node is precharged near VREF from an on-chip buffer (leaf
-       dump_buffer) while idle. Steering the source output into the same node broke the
-       thin-oxide row twice and is not built.
-     - pulse bench edge charges; source steering in signoff/pending (source_steering)
+       dump_buffer) while idle. The mirror output is steered into the same node whenever
+       neither ANOD nor M_CAL is closed, and a keep-alive current of a few uA holds the
+       mirror conducting while it is off, so the cascodes never pull the unit drains down
+       (two earlier forms broke the thin-oxide row, doc/failures.rst).
+     - stress bench at three corners (1.32 / 1.35 / 1.52 V); pulse bench edge charges
+       (anodic edge at code 15 from 8.1 to 6.4 pC at tt)
 
 Review of the changed plan
 --------------------------

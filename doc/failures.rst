@@ -173,9 +173,19 @@ thin-oxide row (stress bench, 1.95 V) in both forms tried:
    With the units off, the leakage of the wide output cascodes pulls the base drains down
    below their gates at VDDS: 2.16 / 2.24 / 2.37 V (tt / slow / fast).
 
-Neither is built. A working form needs either a steering switch that turns on only once the
-mirror has settled, or output cascodes that are off while the mirror is off but biased
-before FEED moves; it stays in signoff/pending (source_steering).
+Neither was built. The third form is:
+
+3. OUT steered whenever neither ANOD nor M_CAL is closed, as in the second, with the mirror
+   kept conducting while it is off: three thick-oxide devices of L = 20 um in series from
+   FEED to VSS, gated by M_ON_B, draw a few uA through the diode, so the base units carry
+   current and their drains stay where the cascodes hold them. Stress bench 1.32 / 1.35 /
+   1.52 V (tt / slow / fast), within the 1.95 V row.
+
+In the pulse bench at tt (both cores extracted) the anodic edge charge at code 15 fell from
+8.1 to 6.4 pC and the anodic edges at codes 8 and 4 are now below 1 pC. The cathodic edge
+(2.9 pC at codes 8 and 4, the S-side kick of D8) is no longer offset by the anodic dump, so
+the net charge at code 4 went from +0.016 % to -0.093 % (limit 1 %). Small codes need the
+cathodic edge itself reduced (vcn_buffer in signoff/pending).
 
 Child subcircuits going stale in their parent's netlist
 -------------------------------------------------------
@@ -213,3 +223,32 @@ down in that state: its output rests at 5.5 V with VDD at 5 V (pulse bench, tt),
 drain junction. No row sees it. Ending the sequence with the integrator reset closed before
 power-down would park it at the reference; it is listed in signoff/pending
 (integrator_park).
+
+Core devices off their places in the first layouts
+--------------------------------------------------
+
+Magic's device generator puts the lower-left corner of a new cell's bounding box at the
+cursor, and that box includes the implants, 0.33 um beyond the well of a thick-oxide
+device. The first DAC cascode row came out shifted and overlapping. Each device is now
+generated once and every copy is placed by its origin (`getcell ... child 0 0 parent x y`),
+so the script's coordinates are the gate centres.
+
+Latch-up distance in the drawn cores
+------------------------------------
+
+The first DAC core had taps only in its outer ring, and Magic's full rules flagged 216
+diffusions more than 15 um from a tap (LU.2). A substrate tap now runs under each row's
+VSS line, within 3 um of every unit. The mirror core met the same rule for its n-well
+(LU.3) and got n-tap lines through every fourth column gap.
+
+Whole-channel runs slowed by the extracted cores
+------------------------------------------------
+
+Magic extracts every unit and finger as a device of its own. With the DAC core extracted
+as it is (290 devices, 48 of them shorted dummies, 635 wire capacitors), the pulse bench
+at tt took 767 s against about 420 s with the grouped schematic; both cores would have
+put the 16-sample run past the CI budget. The channel runs now take Magic's netlist with
+the parallel units of a group merged into one device with m (the kit scales mismatch with
+sqrt(W L mult), so a group keeps its area-scaled draw) and the shorted dummies dropped,
+every wire capacitance kept (scripts/merge_parallel.py). The cores' own configurations
+still judge Magic's netlist as extracted.
