@@ -44,6 +44,7 @@ module controller (
     localparam logic [5:0] CHECK_RESET_LAST  = 6'd1;
     localparam logic [5:0] CHECK_LAST        = 6'd7;
     localparam logic [5:0] DRAIN_LAST        = 6'd3;
+    localparam logic [1:0] PARK_LAST         = 2'd3;
     localparam logic [2:0] CHECK_TRIALS_LAST = 3'd5;
 
     // Expected comparator answer of each check trial, first trial in bit 0. A 1 is read at
@@ -109,6 +110,7 @@ module controller (
     logic       step_down, step_down_next;
     logic       repeated, repeated_next;
     logic [2:0] check_index, check_index_next;
+    logic [1:0] park_count, park_count_next;
     logic       start_ok, trial_end, reset_end;
     logic       attempt_failed, accept;
     logic [5:0] result, accepted;
@@ -143,6 +145,7 @@ module controller (
         step_down_next   = step_down;
         repeated_next    = repeated;
         check_index_next = check_index;
+        park_count_next  = park_count;
         attempt_failed   = 1'b0;
         accept           = 1'b0;
         accepted         = found;
@@ -264,9 +267,7 @@ module controller (
                 end else begin
                     state_next      = ARMED;
                     trim_next       = found;
-                    cal_on_next     = 1'b0;
                     cal_switch_next = 1'b0;
-                    int_rst_next    = 1'b0;
                     half_next       = 1'b1;
                     cal_done_next   = 1'b1;
                     armed_next      = 1'b1;
@@ -313,6 +314,17 @@ module controller (
 
         if (cut_sync) state_next = LOCKED;
 
+        // INTEGRATOR PARK
+        // The last check trial leaves the integrator saturated at a rail. Its reset closes
+        // with CAL_DONE and its bias stays on for four more cycles, so the output settles to
+        // the reference before power-down instead of resting near VDD. The reset then stays
+        // closed until the next search, and the park does not count against calibration.
+        if (cal_switch && !cal_switch_next) int_rst_next = 1'b1;
+        if (cal_on && !cal_switch) begin
+            if (park_count == PARK_LAST) cal_on_next = 1'b0;
+            else park_count_next = park_count + 2'd1;
+        end
+
         // entry to the search
         if (state_next == SETTLE && state != SETTLE) begin
             count_next      = 6'd0;
@@ -326,6 +338,7 @@ module controller (
             cal_done_next   = 1'b0;
             armed_next      = 1'b0;
             repeated_next   = 1'b0;
+            park_count_next = 2'd0;
         end
 
         // power down; trim and range stay readable
@@ -334,7 +347,7 @@ module controller (
             bias_next       = 1'b0;
             cal_on_next     = 1'b0;
             cal_switch_next = 1'b0;
-            int_rst_next    = 1'b0;
+            int_rst_next    = 1'b1;
             half_next       = 1'b0;
             cal_done_next   = 1'b0;
             armed_next      = 1'b0;
@@ -362,6 +375,7 @@ module controller (
             step_down   <= 1'b0;
             repeated    <= 1'b0;
             check_index <= 3'd0;
+            park_count  <= 2'd0;
         end else begin
             state       <= state_next;
             count       <= count_next;
@@ -382,6 +396,7 @@ module controller (
             step_down   <= step_down_next;
             repeated    <= repeated_next;
             check_index <= check_index_next;
+            park_count  <= park_count_next;
         end
     end
 
@@ -454,7 +469,7 @@ module controller (
     // SWITCHES
     logic [3:0] level;
 
-    assign level = cal_on ? 4'hF : (bias_on ? code_q : 4'h0);
+    assign level = cal_switch ? 4'hF : (bias_on ? code_q : 4'h0);
 
     assign sel_a  = level;
     assign sel_b  = (range_q != 2'd0) ? level : 4'h0;

@@ -172,7 +172,7 @@ module tb_controller;
         if (setting !== setting_for(code_at_rise, range_expected, trim_expected))
             fail($sformatf("cathodic setting %h, expected %h", setting,
                            setting_for(code_at_rise, range_expected, trim_expected)));
-        if (!(f_on && m_on && cal_done) || cal_on) fail("cathodic phase outside the armed state");
+        if (!(f_on && m_on && cal_done) || s_cal) fail("cathodic phase outside the armed state");
     end
 
     always @(negedge s_cath) begin
@@ -193,7 +193,7 @@ module tb_controller;
         #1;
         if (setting !== cath_setting)
             fail($sformatf("anodic setting %h differs from cathodic %h", setting, cath_setting));
-        if (!(f_on && m_on) || cal_on) fail("anodic phase without the mirror on");
+        if (!(f_on && m_on) || m_cal) fail("anodic phase without the mirror on");
     end
 
     always @(negedge anod) begin
@@ -225,7 +225,7 @@ module tb_controller;
         if (por_n === 1'b1) begin
             if (s_cath && !(ph_cath && !ph_anod)) fail("cathodic switch without its enable alone");
             if (anod && !(ph_anod && !ph_cath)) fail("anodic switch without its enable alone");
-            if ((s_cath || anod) && (cal_on || s_cal || m_cal || !bias_on)) fail("phase during calibration");
+            if ((s_cath || anod) && (s_cal || m_cal || !bias_on)) fail("phase during calibration");
             if (owed_model && !(f_on && m_on && bias_on)) fail("mirror off while an anodic phase is owed");
         end
         #0.25;
@@ -243,28 +243,58 @@ module tb_controller;
 
     // INTEGRATOR RESET MONITOR
     // Search and verifying trials reset for 4 cycles and integrate 14 (the settle adds 64
-    // to the first reset), check trials reset for 2 and integrate 6.
-    realtime reset_rise = 0.0, reset_length = 0.0;
+    // to the first reset), check trials reset for 2 and integrate 6. The reset is already
+    // closed when a calibration starts, so the first reset counts from the bias.
+    realtime reset_rise = 0.0, reset_length = 0.0, trial_end = 0.0;
     int      searches = 0, check_trials = 0;
 
     always @(posedge int_rst) begin
         reset_rise = $realtime;
-        if (cal_on && $realtime - cal_rise > 1.0 && reset_fall > cal_rise) begin
+        trial_end  = $realtime;
+        #1;
+        if (cal_on && (s_cal || cal_done) && trial_end - cal_rise > 1.0 && reset_fall > cal_rise) begin
             if (reset_length > 1999.0 && reset_length < 2001.0) begin
-                if ($realtime - reset_fall < 5999.0 || $realtime - reset_fall > 6001.0)
-                    fail($sformatf("check trial integrated for %0.0f ns", $realtime - reset_fall));
-            end else if ($realtime - reset_fall < 13999.0 || $realtime - reset_fall > 14001.0)
-                fail($sformatf("integrate and decide took %0.0f ns", $realtime - reset_fall));
+                if (trial_end - reset_fall < 5999.0 || trial_end - reset_fall > 6001.0)
+                    fail($sformatf("check trial integrated for %0.0f ns", trial_end - reset_fall));
+            end else if (trial_end - reset_fall < 13999.0 || trial_end - reset_fall > 14001.0)
+                fail($sformatf("integrate and decide took %0.0f ns", trial_end - reset_fall));
         end
     end
 
     always @(negedge int_rst) begin
         if (por_n === 1'b1 && reset_rise > 0.0 && cal_on) begin
-            reset_length = $realtime - reset_rise;
+            reset_length = $realtime - ((reset_rise > cal_rise) ? reset_rise : cal_rise);
             if (reset_length > 67999.0 && reset_length < 68001.0) searches++;
             else if (reset_length > 1999.0 && reset_length < 2001.0) check_trials++;
             else if (reset_length < 3999.0 || reset_length > 4001.0)
                 fail($sformatf("integrator reset lasted %0.0f ns", reset_length));
+        end
+    end
+
+    // INTEGRATOR PARK MONITOR
+    // The integrator must never be powered down with its reset open, or its output rests
+    // wherever the last trial left it. After a calibration the reset closes with CAL_DONE
+    // and the integrator stays powered for 4 more cycles, so it settles to the reference.
+    localparam real PARK_NS = 4000.0;
+
+    logic    por_seen = 1'b0;
+    realtime cal_fall = 0.0;
+    int      parks = 0;
+
+    always @(posedge clk) begin
+        #1;
+        if (por_seen && por_n === 1'b1 && cal_on === 1'b0 && int_rst !== 1'b1)
+            fail("integrator powered down with its reset open");
+        por_seen = (por_n === 1'b1);
+    end
+
+    always @(negedge cal_on) begin
+        cal_fall = $realtime;
+        if (por_n === 1'b1 && cal_done === 1'b1) begin
+            parks++;
+            if (int_rst !== 1'b1 || cal_fall - done_rise < PARK_NS - 1.0 || cal_fall - done_rise > PARK_NS + 1.0)
+                fail($sformatf("integrator powered down %0.0f ns after CAL_DONE, reset %b",
+                               cal_fall - done_rise, int_rst));
         end
     end
 
@@ -312,7 +342,8 @@ module tb_controller;
               $sformatf("calibration took %0.0f ns", done_rise - bias_rise));
         check(check_trials - checks_before == 6, $sformatf("%0d check trials", check_trials - checks_before));
         check(trim == trim_value[5:0], $sformatf("trim %0d, expected %0d", trim, trim_value));
-        check(half && bias_on && !cal_on && !s_cal && !m_cal && !f_on && !m_on && !int_rst,
+        #1;
+        check(half && bias_on && cal_on && int_rst && !s_cal && !m_cal && !f_on && !m_on,
               "switches after calibration");
         range_expected = range_value;
         trim_expected  = trim_value[5:0];
@@ -331,8 +362,8 @@ module tb_controller;
     task automatic power_down();
         en = 1'b0;
         `WAIT_FOR(bias_on, 1'b0, 20000.0, "power-down")
-        check(!cal_done && !half && !cal_on && !s_cath && !anod && !f_on && !m_on && sel_a == 0 && sel_b == 0 && sel_c == 0,
-              "outputs after power-down");
+        check(!cal_done && !half && !cal_on && int_rst && !s_cath && !anod && !f_on && !m_on
+              && sel_a == 0 && sel_b == 0 && sel_c == 0, "outputs after power-down");
         #5000;
     endtask
 
@@ -355,7 +386,7 @@ module tb_controller;
         if (!accepted) begin
             check(bias_on === 1'b0, "calibration neither done nor refused");
             #3000;
-            check(!cal_done && !bias_on && !cal_on && !s_cal && !m_cal && !int_rst && !f_on && !m_on,
+            check(!cal_done && !bias_on && !cal_on && !s_cal && !m_cal && int_rst && !f_on && !m_on,
                   "outputs of a refused calibration");
         end
         en = 1'b0;
@@ -387,6 +418,7 @@ module tb_controller;
     int      square_enables = 0, square_accepts = 0;
     int      stuck_enables = 0, stuck_accepts = 0;
     int      stepped_calibrations = 0;
+    int      parks_before;
 
     initial begin
         // power-up: registers are unknown until the first clk edge under por_n
@@ -400,7 +432,7 @@ module tb_controller;
         check(outputs === 42'd0, "phase enables passed while por_n was low");
         #1000 por_n = 1'b1;
         #20000;
-        check(outputs === 42'd0, "outputs after release with en low");
+        check(outputs === 42'b100, "outputs after release with en low, integrator reset closed");
 
         // normal calibration to several balances and ranges
         $display("case: calibration targets");
@@ -423,6 +455,35 @@ module tb_controller;
         calibrate(1.5, 2'd1, 1);
         power_down();
         calibrate(61.5, 2'd1, 61);
+        power_down();
+
+        // the integrator is parked in reset before it is powered down, and a pulse that opens
+        // during the park takes its own code, not the calibration code
+        $display("case: integrator park");
+        parks_before = parks;
+        calibrate(26.5, 2'd1, 26);
+        code = 4'd5;
+        check(cal_on && int_rst, "integrator not held in reset at CAL_DONE");
+        cath_before = cath_phases;
+        anod_before = anod_phases;
+        ph_cath = 1'b1;
+        #10 check(cal_on && sel_a == 4'd5 && sel_b == 4'd5 && s_cath, "pulse during the park");
+        #(PARK_NS) check(!cal_on && int_rst, "integrator not powered down in reset after the park");
+        #15990 ph_cath = 1'b0;
+        #2000 ph_anod = 1'b1;
+        #20000 ph_anod = 1'b0;
+        expect_phases(cath_before, anod_before, 1, 1, "pulse during the park");
+        check(parks - parks_before == 1, "no park after calibration");
+        power_down();
+        check(int_rst && !cal_on, "integrator reset open while idle");
+        @(posedge clk);
+        #137 en = 1'b1;
+        `WAIT_FOR(cal_on, 1'b1, 5000.0, "cal_on")
+        #1 check(int_rst, "integrator reset open at calibration start");
+        `WAIT_FOR(int_rst, 1'b0, 70000.0, "first integration")
+        check($realtime - cal_rise > 67990.0 && $realtime - cal_rise < 68010.0,
+              $sformatf("first reset lasted %0.0f ns", $realtime - cal_rise));
+        `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after the park case")
         power_down();
 
         // an end-code result is rejected and the search runs once more, without the settle
@@ -944,6 +1005,7 @@ module tb_controller;
         check(square_accepts == 0, "square-wave comparator accepted");
         check(stuck_accepts == 0, "stuck comparator accepted");
         check(cal_retry_time > 0.0 && cal_retry_time <= 300000.0, "calibration with one failed verification over 300 us");
+        check(parks >= 20, $sformatf("%0d integrator parks after calibration", parks));
 
         $display("bench complete");
         $display("failures = %0d", failures);
