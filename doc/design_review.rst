@@ -191,9 +191,12 @@ Review of the schematic channel
        mirror; a code increase at a pulse opening dips VCN for 15 us.
      - breaks mismatch rows at short gaps
      - The datasheet states a 2 us minimum gap and the code-15 pulse of the pulse bench
-       uses it. The VCN buffer is not built.
-     - pulse bench (mismatch_code15 at the 2 us gap); VCN buffer in signoff/pending
-       (vcn_buffer)
+       uses it. A source follower drives the leg cascode gates from VCN, a dummy on VGN
+       for each leg takes back the channel charge of its units as they start to conduct,
+       and S sinks from VDD from the end of its phase to the end of the pulse
+       (doc/failures.rst).
+     - pulse bench (mismatch_code15 at the 2 us gap, edge charges); vcn_kick bench
+       (opening_charge, 240 uA range)
    * - D9
      - One reference unit per device in the bias chain: sigma(IREF) 2.0 %, 16-sample
        amplitude error up to 4.3 %.

@@ -208,8 +208,53 @@ now; the release level moved by less than 10 mV (por bench).
 Integrator output above VDD after calibration
 ---------------------------------------------
 
-The last of the six known-sign trials leaves the integrator saturated, and it is powered
-down in that state: its output rests at 5.5 V with VDD at 5 V (pulse bench, tt), held by a
-drain junction. No row sees it. Ending the sequence with the integrator reset closed before
-power-down would park it at the reference; it is listed in signoff/pending
-(integrator_park).
+The last of the six known-sign trials leaves the integrator saturated, and it was powered
+down in that state: its output rested at 5.35 to 5.74 V with VDD at 5 V (pulse bench, tt),
+held by a drain junction. No row saw it. The controller now closes the integrator reset
+with CAL_DONE and keeps the integrator and comparator bias on for four more cycles, so the
+output settles to the reference before power-down. The reset then stays closed while the
+channel is idle or armed. In the pulse bench at tt the output sits at 2.50 V during those
+four cycles and rests at 3.27 V afterwards, the step coming from the Miller capacitor as the
+output stage turns off. The calibration time is unchanged (258.5 us), because the park runs
+after CAL_DONE. The logic bench fails the earlier controller ("integrator powered down with
+its reset open", and the case "integrator park"). The pulse figures moved by at most 0.02 %
+in mismatch and 0.8 pC in edge charge, with CALN resting at 3.27 V instead of drifting from
+1.3 to 2.2 V.
+
+Buffered VCN moving the opening kick onto the gate line
+-------------------------------------------------------
+
+The review's D8 case was a code increase at a pulse opening: the cascode gates of the legs
+that switch on charged from CVCN, VCN fell from 1.52 to 1.07 V at slow and took 15 us to
+come back, and the phase current ran +33 % then -16 % high and low. A source follower now
+drives the leg cascode gates from a replica of the VCN diode (VCN_BUF), and the vcn_kick
+bench shows VCN moving by under 1.1 mV and the gate lines settling in 0.2 to 0.3 us at the
+three corners. The phase current did not improve, though. With the gate lines charged at once,
+the units of the legs that switched on left triode together and handed about a third of
+their channel charge back to VGN, which rose by 0.13 V. The cathodic current then ran +43 %
+and -15 %, and the charge of the first 38 us of a code-15 phase on the 240 uA range was
+1.0 % low where it had been 0.9 % high (tt). The old dip had spread the same charge over
+15 us.
+
+The same kick came at every opening with the code held, because between pulses both
+branches sit with their units in triode (F is off, and the precharge buffer cannot carry S's
+current). It came again, downwards, when S stopped conducting at the end of the cathodic
+phase, and the anodic phase started 3 % to 8 % high on the way back.
+
+Two more changes were needed:
+
+1. A thin-oxide dummy on VGN for each leg, driven by a NAND of the leg select and F_ON, so
+   its channel forms exactly while the leg's units conduct and takes the released charge
+   back. A dummy of 0.6 unit of gate area per unit of the leg and branch (W = 4 um,
+   L = 12 um) left the smallest excursion. L = 10.5 and 13.33 um left up to 3.1 % and 1.8 %.
+   With an inverter on the select alone, a pulse at a held code still ran +36 % and -14 %.
+2. A series switch from VDD into S_OUT that is closed only while the pulse is open and
+   neither S_CATH nor S_CAL is, so S keeps conducting through the gap and the anodic phase.
+   At 4 um width it moved the charge at the phase edges by 0.7 pC at most (kick deck with
+   edge windows added, tt).
+
+With both, the vcn_kick bench gives phase-charge errors of 0.07 / 0.04 / 0.10 % (tt / slow /
+fast) against 1.18 to 1.19 % before, and excursions under 1 % apart from a 1.1 to 1.8 % dip in
+the first microseconds of a held-code cathodic phase. In the pulse bench at tt the edge
+charges fell from 2.9 / 7.9 pC to -0.19 / 0.38 pC, the code-15 mismatch from 0.082 to
+0.023 %, and the calibration current rose from 25.1 to 29.7 uA (the follower and its replica).

@@ -317,7 +317,7 @@ module controller (
         // INTEGRATOR PARK
         // The last check trial leaves the integrator saturated at a rail. Its reset closes
         // with CAL_DONE and its bias stays on for four more cycles, so the output settles to
-        // the reference before power-down instead of resting near VDD. The reset then stays
+        // the reference before power-down instead of resting above VDD. The reset then stays
         // closed until the next search, and the park does not count against calibration.
         if (cal_switch && !cal_switch_next) int_rst_next = 1'b1;
         if (cal_on && !cal_switch) begin

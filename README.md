@@ -28,7 +28,9 @@ irregular order of signs, check that the comparator answers at all. Calibration 
 clock cycles, and 292 with one failed verification, which steps TRIM by one and verifies
 again without the settle. A search that ends at an end code, or fails its checks twice,
 leaves the channel idle with CAL_DONE low and the calibration current off until EN is
-toggled.
+toggled. After the last trial the integrator reset closes with CAL_DONE and the integrator
+stays powered for four more cycles, so it is powered down with its output at the reference,
+and the reset stays closed until the next search.
 
 Phases then pass only through combinational gating of the phase-enable pins, never
 resampled by the clock. Each enable first passes a glitch filter with hysteresis (both
@@ -37,6 +39,13 @@ phase switch cuts a phase held longer than its maximum width and keeps the chann
 until EN is toggled. While the channel is idle the sink's switch node is held near VREF by
 an on-chip buffer, so closing the cathodic switch moves no stored charge into the
 electrode.
+
+The leg cascode gates are driven from VCN through a source follower, so legs that switch on
+at a pulse opening do not pull the cascode bias down. A DAC unit that starts to conduct
+leaves triode and hands part of its channel charge back to the gate line, so each leg has a
+dummy device on VGN that takes that charge back while the leg is selected and F is on. From
+the end of the cathodic phase to the end of the pulse S sinks from VDD, so its units stay
+out of triode and the gap does not disturb the gate line under the anodic phase.
 
 ```
  IBIAS --[bias]--IREF--> [sink_dac] = [dac_core] + selects, gate-line amplifier, switches
@@ -56,8 +65,8 @@ electrode.
 |---|---|---|
 | bias | xschem/bias.sch | cascoded mirror tree of IBIAS, power-down |
 | dac_core | xschem/dac_core.sch | S and F unit arrays (4 uA units, 1, 2, 4, 8 per bit in legs A, B and C) with their cascodes, reference unit |
-| dac_select | xschem/dac_select.sch | leg select: passes VCN to a leg's cascode gates or holds them at VSS |
-| sink_dac | xschem/sink_dac.sch | dac_core, 12 leg selects, gate-line amplifier, cascode bias, limiters, cathodic, calibration and feed switches, sink precharge switch |
+| dac_select | xschem/dac_select.sch | leg select: passes the buffered VCN to a leg's cascode gates or holds them at VSS |
+| sink_dac | xschem/sink_dac.sch | dac_core, 12 leg selects, gate-line amplifier, cascode bias and its follower, gate-line charge balance, limiters, cathodic, calibration and feed switches, sink precharge and steering switches |
 | mirror_core | xschem/mirror_core.sch | PMOS mirror: diode, base output, fixed 1/8 leg, trim legs and half-step leg with their cascodes |
 | source_mirror | xschem/source_mirror.sch | mirror_core, trim-leg cascode switches, cascode bias, power-down, anodic and calibration switches |
 | dump_buffer | xschem/dump_buffer.sch | unity buffer holding the precharge node near VREF |
@@ -80,9 +89,9 @@ drawn in layout yet.
 
 | port | direction | level | function |
 |---|---|---|---|
-| VDD | supply | 4.5-5.5 V | bias, integrator, comparator, level shifters, DAC reference, sink precharge buffer |
+| VDD | supply | 4.5-5.5 V | bias, integrator, comparator, level shifters, DAC reference and cascode follower, S steering, sink precharge buffer |
 | VDDS | supply | = VDD | source mirror, feed branch and precharge buffer only |
-| VDD18 | supply | 1.71-1.89 V | controller, glitch filters, phase timers, level-shifter inputs, comparator output |
+| VDD18 | supply | 1.71-1.89 V | controller, glitch filters, phase timers, level-shifter inputs, comparator output, gate-line charge balance |
 | VSS | ground | 0 | |
 | IBIAS | in | 1 uA | bias reference, sunk |
 | VREF | in | VDD/2 | reference electrode and integrator reference; read by gates only outside calibration |
@@ -150,10 +159,28 @@ Own rows, for the plan's block budgets and the review's findings:
 
 Other figures of the same run: trim code found 31 at every corner; edge charge of the
 cathodic / anodic phase at code 15 (2 us gap) 2.9 / 7.9 pC at tt, 6.4 / 7.8 pC at slow and
-3.4 / 12.4 pC at fast. The anodic edge charge is above the plan's 3 pC a phase: at the 2 us
-gap the anodic phase starts about 3 uA high for a few microseconds (the VCN and gate-line
-kick of D8). The mismatch rows still hold with margin; the VCN buffer that
-would remove the kick is listed in signoff/pending.
+3.4 / 12.4 pC at fast. The anodic edge charge was above the plan's 3 pC a phase: at the
+2 us gap the anodic phase started about 3 uA high for a few microseconds (the VCN and
+gate-line kick of D8).
+
+Since that run the integrator is parked in reset after calibration, and the VCN follower,
+the gate-line charge balance and the S steering switch are built. Only the pulse bench at tt
+has been run on the whole channel since, together with the logic bench, the new vcn_kick
+bench at the three corners, and the reference, stress, dnl and headroom benches at tt (the
+reference and stress benches also at slow and fast). The pulse bench at tt gives:
+
+| figure | run of 598cdc1 | now |
+|---|---|---|
+| charge mismatch, code 15 / 8 / 4 | 0.082 / 0.030 / 0.017 % | 0.023 / 0.012 / 0.049 % |
+| edge charge, cathodic / anodic, code 15 | 2.9 / 7.9 pC | -0.19 / 0.38 pC |
+| amplitude error, code 15 | 0.30 % | 0.39 % |
+| calibration time / supply current | 258.5 us / 25.1 uA | 258.5 us / 29.7 uA |
+| width-error difference | 7.7 ns | 6.2 ns |
+
+The integrator output, which rested at 5.35 to 5.74 V after calibration, now rests at 3.27 V.
+The gate-line phase margin is 71.9 / 72.2 / 68.7 degrees (tt / slow / fast), the
+thin-oxide peak 1.27 / 1.32 / 1.21 V, and the new opening_charge row 0.068 / 0.044 / 0.100 %
+against 0.25 % (1.18 to 1.19 % before the change).
 
 The crossings of the specification's ranges (fast and hot at 4.5 V, passives against
 transistors) are in doc/crossings.rst: every block works there, and the trim-leg weights
@@ -168,9 +195,8 @@ six known-sign trials at the end codes, then a cathodic and an anodic phase at c
 
 The figures not met and the parts not yet built are listed in signoff/pending: the Verilog-A
 model, the controller's flow, the drawn cores with their extracted runs, the layout, model
-and logic faults, the datasheet, the trim-leg weights at slow and fast, steering the mirror
-output between phases, the VCN buffer, and the integrator's resting level after
-calibration.
+and logic faults, the datasheet, the trim-leg weights at slow and fast, and steering the
+mirror output between phases.
 
 ## Running it
 
