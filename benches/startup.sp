@@ -8,26 +8,29 @@
 .param tr=10n
 
 * SUPPLY SEQUENCES
-* 0 us: VDD18 first, VDD 50 us later, then EN. 440 us: VDD first, VDD18 50 us later, then
-* EN. 880 us: VDD18, then EN, and VDD only between the first and second trial decisions of
+* 0 us: VDD18 first, VDD 50 us later, then EN. 420 us: VDD first, VDD18 60 us later, then
+* EN. 840 us: VDD18, then EN, and VDD only between the first and second trial decisions of
 * the search (EN + 84.5 us and EN + 102.5 us), so that the first decision is taken with the
-* analog side dead and the verification runs on powered transistors. Each EN window is
-* 320 us, longer than a calibration with one stepped verification.
-* EN follows VDD18 by 30 us in the last case because the power-on reset holds the
+* analog side dead and the verification runs on powered transistors. The first two EN
+* windows are 300 us, longer than a calibration with one stepped verification (295 us).
+* The last runs to the end, 455 us: where the second decision is still taken while the
+* gate line settles, both verifications fail and the search is repeated without the
+* settle, which ends about 440 us after EN.
+* EN follows VDD18 by 40 us in the last case because the power-on reset holds the
 * controller for about 17 us after a 10 us VDD18 ramp at the slow corner, which would
 * otherwise move the decisions past the VDD ramp.
-Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 410u {vdd} 420u 0
-+ 440u 0 450u {vdd} 850u {vdd} 860u 0
-+ 1006u 0 1016u {vdd})
-Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 410u {vdd} 420u 0
-+ 440u 0 450u {vdd} 850u {vdd} 860u 0
-+ 1006u 0 1016u {vdd})
-Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 410u {vlogic} 420u 0
-+ 500u 0 510u {vlogic} 850u {vlogic} 860u 0
-+ 880u 0 890u {vlogic})
-Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 400u {vlogic} {400u+tr} 0
-+ 520u 0 {520u+tr} {vlogic} 840u {vlogic} {840u+tr} 0
-+ 920u 0 {920u+tr} {vlogic})
+Vvdd VDD 0 PWL(0 0 60u 0 70u {vdd} 390u {vdd} 400u 0
++ 420u 0 430u {vdd} 810u {vdd} 820u 0
++ 966u 0 976u {vdd})
+Vvdds VDDS 0 PWL(0 0 60u 0 70u {vdd} 390u {vdd} 400u 0
++ 420u 0 430u {vdd} 810u {vdd} 820u 0
++ 966u 0 976u {vdd})
+Vvdd18 VDD18 0 PWL(0 0 10u {vlogic} 390u {vlogic} 400u 0
++ 480u 0 490u {vlogic} 810u {vlogic} 820u 0
++ 840u 0 850u {vlogic})
+Ven ENS 0 PWL(0 0 80u 0 {80u+tr} {vlogic} 380u {vlogic} {380u+tr} 0
++ 500u 0 {500u+tr} {vlogic} 800u {vlogic} {800u+tr} 0
++ 880u 0 {880u+tr} {vlogic})
 Ren ENS EN 1k
 
 * Bench bias source and reference electrode follow VDD.
@@ -73,7 +76,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchan.int_rst18)
-tran 20n 1240u 0 0.5u
+tran 20n 1335u 0 0.5u
 wrdata startup.txt v(vdd) v(vdd18) v(en) v(cal_done) i(velec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xchan.int_rst18)
 .endc
 .end

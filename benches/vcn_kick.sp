@@ -25,11 +25,11 @@ RCAL_ON LOW_DRV CAL_ON 1k
 RCAL_ON_B HIGH_DRV CAL_ON_B 1k
 
 * PULSES
-* Every leg is off before the first opening at t1, so all twelve cascode-gate lines charge
-* there. The legs then stay selected, as the controller holds the code between pulses, and
-* the second pulse opens at t5 with the same code. Cathodic phases run from t1 to t2 and
-* t5 to t6, anodic phases from t3 to t4 and t7 to t8.
-VSEL SEL_DRV 0 pwl(0 0 {t1} 0 {t1+tr} {vlogic})
+* The controller selects the legs only while a pulse is open, so at every opening all
+* twelve cascode-gate lines charge from VSS. The first opening at t1 is the first after
+* power-up; the second at t5 repeats the same code 13 us after the first pulse closed.
+* Cathodic phases run from t1 to t2 and t5 to t6, anodic phases from t3 to t4 and t7 to t8.
+VSEL SEL_DRV 0 pwl(0 0 {t1} 0 {t1+tr} {vlogic} {t4} {vlogic} {t4+tr} 0 {t5} 0 {t5+tr} {vlogic} {t8} {vlogic} {t8+tr} 0)
 RSEL_A0 SEL_DRV SEL_A0 1k
 RSEL_A1 SEL_DRV SEL_A1 1k
 RSEL_A2 SEL_DRV SEL_A2 1k
@@ -92,88 +92,88 @@ set num_threads=1
 save v(ibn_dac) v(vgn) v(xdac.cg_c3) i(velec)
 tran 5n 185u 0 20n
 
-* FIRST PULSE, CODE CHANGED AT THE OPENING
+* FIRST PULSE
 meas tran vcn_before avg v(ibn_dac) from=3u to=4.9u
 meas tran vcn_min min v(ibn_dac) from=5u to=45u
 meas tran line_end avg v(xdac.cg_c3) from=39u to=44u
 let line_near = line_end - 0.01
 meas tran line_settle when v(xdac.cg_c3)=line_near rise=1 from=5u
-meas tran change_cath_end avg i(velec) from=39u to=44u
-meas tran change_cath_peak min i(velec) from=6u to=44u
-meas tran change_cath_dip max i(velec) from=6u to=44u
-meas tran change_cath_charge integ i(velec) from=6u to=44u
-meas tran change_anod_end avg i(velec) from=81u to=86u
-meas tran change_anod_peak max i(velec) from=48u to=86u
-meas tran change_anod_dip min i(velec) from=48u to=86u
-meas tran change_anod_charge integ i(velec) from=48u to=86u
+meas tran first_cath_end avg i(velec) from=39u to=44u
+meas tran first_cath_peak min i(velec) from=6u to=44u
+meas tran first_cath_dip max i(velec) from=6u to=44u
+meas tran first_cath_charge integ i(velec) from=6u to=44u
+meas tran first_anod_end avg i(velec) from=81u to=86u
+meas tran first_anod_peak max i(velec) from=48u to=86u
+meas tran first_anod_dip min i(velec) from=48u to=86u
+meas tran first_anod_charge integ i(velec) from=48u to=86u
 
-* SECOND PULSE, CODE HELD
-meas tran held_cath_end avg i(velec) from=134u to=139u
-meas tran held_cath_peak min i(velec) from=101u to=139u
-meas tran held_cath_dip max i(velec) from=101u to=139u
-meas tran held_cath_charge integ i(velec) from=101u to=139u
-meas tran held_anod_end avg i(velec) from=176u to=181u
-meas tran held_anod_peak max i(velec) from=143u to=181u
-meas tran held_anod_dip min i(velec) from=143u to=181u
-meas tran held_anod_charge integ i(velec) from=143u to=181u
+* SECOND PULSE, SAME CODE
+meas tran repeat_cath_end avg i(velec) from=134u to=139u
+meas tran repeat_cath_peak min i(velec) from=101u to=139u
+meas tran repeat_cath_dip max i(velec) from=101u to=139u
+meas tran repeat_cath_charge integ i(velec) from=101u to=139u
+meas tran repeat_anod_end avg i(velec) from=176u to=181u
+meas tran repeat_anod_peak max i(velec) from=143u to=181u
+meas tran repeat_anod_dip min i(velec) from=143u to=181u
+meas tran repeat_anod_charge integ i(velec) from=143u to=181u
 
 * Excursions from 1 us after each phase opens, relative to the phase's last 5 us, and the
 * charge of those 38 us against the same plateau.
 let vcn_dip_mv = 1000 * (vcn_before - vcn_min)
 let line_settle_us = 1e6 * (line_settle - 5u)
-let change_cath_high_pct = 100 * (change_cath_peak / change_cath_end - 1)
-let change_cath_low_pct = 100 * (change_cath_dip / change_cath_end - 1)
-let change_cath_charge_pct = 100 * (change_cath_charge / (change_cath_end * 38u) - 1)
-let change_anod_high_pct = 100 * (change_anod_peak / change_anod_end - 1)
-let change_anod_low_pct = 100 * (change_anod_dip / change_anod_end - 1)
-let change_anod_charge_pct = 100 * (change_anod_charge / (change_anod_end * 38u) - 1)
-let held_cath_high_pct = 100 * (held_cath_peak / held_cath_end - 1)
-let held_cath_low_pct = 100 * (held_cath_dip / held_cath_end - 1)
-let held_cath_charge_pct = 100 * (held_cath_charge / (held_cath_end * 38u) - 1)
-let held_anod_high_pct = 100 * (held_anod_peak / held_anod_end - 1)
-let held_anod_low_pct = 100 * (held_anod_dip / held_anod_end - 1)
-let held_anod_charge_pct = 100 * (held_anod_charge / (held_anod_end * 38u) - 1)
-let opening_error_pct = abs(change_cath_charge_pct)
-if abs(change_anod_charge_pct) > opening_error_pct
-  let opening_error_pct = abs(change_anod_charge_pct)
+let first_cath_high_pct = 100 * (first_cath_peak / first_cath_end - 1)
+let first_cath_low_pct = 100 * (first_cath_dip / first_cath_end - 1)
+let first_cath_charge_pct = 100 * (first_cath_charge / (first_cath_end * 38u) - 1)
+let first_anod_high_pct = 100 * (first_anod_peak / first_anod_end - 1)
+let first_anod_low_pct = 100 * (first_anod_dip / first_anod_end - 1)
+let first_anod_charge_pct = 100 * (first_anod_charge / (first_anod_end * 38u) - 1)
+let repeat_cath_high_pct = 100 * (repeat_cath_peak / repeat_cath_end - 1)
+let repeat_cath_low_pct = 100 * (repeat_cath_dip / repeat_cath_end - 1)
+let repeat_cath_charge_pct = 100 * (repeat_cath_charge / (repeat_cath_end * 38u) - 1)
+let repeat_anod_high_pct = 100 * (repeat_anod_peak / repeat_anod_end - 1)
+let repeat_anod_low_pct = 100 * (repeat_anod_dip / repeat_anod_end - 1)
+let repeat_anod_charge_pct = 100 * (repeat_anod_charge / (repeat_anod_end * 38u) - 1)
+let opening_error_pct = abs(first_cath_charge_pct)
+if abs(first_anod_charge_pct) > opening_error_pct
+  let opening_error_pct = abs(first_anod_charge_pct)
 end
-if abs(held_cath_charge_pct) > opening_error_pct
-  let opening_error_pct = abs(held_cath_charge_pct)
+if abs(repeat_cath_charge_pct) > opening_error_pct
+  let opening_error_pct = abs(repeat_cath_charge_pct)
 end
-if abs(held_anod_charge_pct) > opening_error_pct
-  let opening_error_pct = abs(held_anod_charge_pct)
+if abs(repeat_anod_charge_pct) > opening_error_pct
+  let opening_error_pct = abs(repeat_anod_charge_pct)
 end
 
 * Every phase must have delivered its plateau, or no figure is printed.
 let delivered = 1
-if change_cath_end > -200u
+if first_cath_end > -200u
   let delivered = 0
 end
-if change_anod_end < 200u
+if first_anod_end < 200u
   let delivered = 0
 end
-if held_cath_end > -200u
+if repeat_cath_end > -200u
   let delivered = 0
 end
-if held_anod_end < 200u
+if repeat_anod_end < 200u
   let delivered = 0
 end
 if delivered > 0
   echo "vcn_before_v = $&vcn_before"
   echo "vcn_dip_mv = $&vcn_dip_mv"
   echo "line_settle_us = $&line_settle_us"
-  echo "change_cath_high_pct = $&change_cath_high_pct"
-  echo "change_cath_low_pct = $&change_cath_low_pct"
-  echo "change_cath_charge_pct = $&change_cath_charge_pct"
-  echo "change_anod_high_pct = $&change_anod_high_pct"
-  echo "change_anod_low_pct = $&change_anod_low_pct"
-  echo "change_anod_charge_pct = $&change_anod_charge_pct"
-  echo "held_cath_high_pct = $&held_cath_high_pct"
-  echo "held_cath_low_pct = $&held_cath_low_pct"
-  echo "held_cath_charge_pct = $&held_cath_charge_pct"
-  echo "held_anod_high_pct = $&held_anod_high_pct"
-  echo "held_anod_low_pct = $&held_anod_low_pct"
-  echo "held_anod_charge_pct = $&held_anod_charge_pct"
+  echo "first_cath_high_pct = $&first_cath_high_pct"
+  echo "first_cath_low_pct = $&first_cath_low_pct"
+  echo "first_cath_charge_pct = $&first_cath_charge_pct"
+  echo "first_anod_high_pct = $&first_anod_high_pct"
+  echo "first_anod_low_pct = $&first_anod_low_pct"
+  echo "first_anod_charge_pct = $&first_anod_charge_pct"
+  echo "repeat_cath_high_pct = $&repeat_cath_high_pct"
+  echo "repeat_cath_low_pct = $&repeat_cath_low_pct"
+  echo "repeat_cath_charge_pct = $&repeat_cath_charge_pct"
+  echo "repeat_anod_high_pct = $&repeat_anod_high_pct"
+  echo "repeat_anod_low_pct = $&repeat_anod_low_pct"
+  echo "repeat_anod_charge_pct = $&repeat_anod_charge_pct"
   echo "opening_error_pct = $&opening_error_pct"
 else
   echo "vcn_dip_mv = failed"

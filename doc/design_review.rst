@@ -311,9 +311,11 @@ Review of the changed plan
      - A steered S runs whenever the channel is armed, and a steer node tied to the VREF
        pin puts its current into the reference electrode.
      - unsafe (DC into tissue)
-     - S stays deselected between pulses and only its node is precharged, from an on-chip
-       buffer that reads VREF at a gate.
-     - pulse bench edge charges; leakage bench
+     - S stays deselected between pulses (the controller selects the legs only while a
+       pulse is open or a calibration runs) and only its node is precharged, from an
+       on-chip buffer that reads VREF at a gate.
+     - logic bench (legs selected with F off); pulse bench edge charges; leakage bench;
+       vcn_kick bench (every opening charges the cascode-gate lines from VSS)
    * - E3
      - A balance on a trim step makes the step code a coin flip, so stepping by one fails
        again and 17 % of calibrations end at 316 us or never.

@@ -297,3 +297,36 @@ the parallel units of a group merged into one device with m (the kit scales mism
 sqrt(W L mult), so a group keeps its area-scaled draw) and the shorted dummies dropped,
 every wire capacitance kept (scripts/merge_parallel.py). The cores' own configurations
 still judge Magic's netlist as extracted.
+
+S left selected between pulses
+------------------------------
+
+The controller held the last code on the legs while the channel was armed, so S kept its
+cascodes on between pulses with nothing to sink from but the precharge buffer, which
+cannot carry a code current. S_OUT rested at 1.7 mV instead of near VREF (DC operating
+point, tt, code 15, F off), against the plan's rule that S stays deselected between pulses
+and only its node is precharged. Each cathodic phase then closed onto a node near VSS,
+which takes a charge set by the node's capacitance and the electrode voltage, not by the
+code: -5.0 pC at the opening of a held-code phase at code 15 of the 240 uA range (the
+first microsecond of the vcn_kick bench at tt), and the same charge at small codes, where
+it is a large part of the phase. The controller now selects the legs only while a pulse is
+open or a calibration runs, and the logic bench fails any leg left selected with F off
+(155 failures on the earlier controller). Every opening now charges the cascode-gate lines
+from VSS: the opening takes +7.0 pC from the same phase (the lines settle in 0.25 us), a
+charge that scales with the code current. Against the clean-clone run of 260c9b7, the
+pulse bench at tt moved at codes 8 and 4 from 0.032 / 0.006 % to 0.004 / 0.015 % (the
+code-15 pulse, the first after calibration, opened onto deselected legs before as well and
+is unchanged, edge charges 1.40 / -0.77 pC), and the idle leakage bench at tt went from
+0.386 to 0.004 nA (signoff sim, schematic leaves with both cores extracted).
+
+Startup bench too short for a repeated search
+---------------------------------------------
+
+In the power-up case with EN before VDD, VDD comes up between the first and the second
+decision of the search. At the slow corner the gate line was still settling when the second
+decision was taken, so it was wrong as well as the first; the verification and its
+stepped repeat both failed and the controller repeated the search without the settle, as
+designed. That path ends about 440 us after EN, and the bench stopped 320 us after EN, so
+the clean-clone run of 260c9b7 found no CAL_DONE in that case at slow and the four startup
+rows had no value there (tt and fast needed no repeat: CAL_DONE 258.5 us after EN). The
+first two power-up windows are now 300 us and the last runs 455 us.

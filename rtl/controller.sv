@@ -469,7 +469,11 @@ module controller (
     // SWITCHES
     logic [3:0] level;
 
-    assign level = cal_switch ? 4'hF : (bias_on ? code_q : 4'h0);
+    // The legs are selected only while a pulse is open. Between pulses S would sink its code
+    // current from the precharge node, which the buffer cannot carry, so its switch node
+    // would rest at VSS instead of near VREF (and a branch on between pulses costs its
+    // current for as long as the channel is armed).
+    assign level = cal_switch ? 4'hF : ((bias_on && pulse_open) ? code_q : 4'h0);
 
     assign sel_a  = level;
     assign sel_b  = (range_q != 2'd0) ? level : 4'h0;

@@ -204,6 +204,13 @@ module tb_controller;
             fail($sformatf("anodic width %0.0f ns, cathodic %0.0f ns", anod_width, cath_width));
     end
 
+    // The legs carry current only while F is on (a pulse or a calibration), so that S
+    // never sinks from the precharge node between pulses.
+    always @(negedge f_on) begin
+        #1;
+        if (sel_a != 0 || sel_b != 0 || sel_c != 0) fail("legs selected with F off");
+    end
+
     // The pulse closes when an enable that carried its anodic phase falls.
     int anod_phases_closed = 0;
 
@@ -683,7 +690,8 @@ module tb_controller;
         calibrate(30.5, 2'd2, 30);
         rng = 2'd3;
         #10000;
-        check(cal_done && sel_c == sel_a, "range change after calibration must wait for the next enable");
+        check(cal_done && sel_a == 0 && sel_c == 0, "legs selected while armed between pulses");
+        pulse(15000, 5000, 15000);  // the cathodic setting check holds the latched range 2
         power_down();
         en = 1'b1;
         #20000;
@@ -782,7 +790,7 @@ module tb_controller;
             `WAIT_FOR(cal_on, 1'b1, 10000.0, "deferred recalibration")
             check(cal_rise > mark && bias_falls == bias_falls_before, "deferred recalibration start");
             `WAIT_FOR(cal_done, 1'b1, 300000.0, "cal_done after a deferred recalibration")
-            check(trim == 6'd22 && sel_c == sel_a && sel_a != 0, "trim or range after a deferred recalibration");
+            check(trim == 6'd22 && sel_a == 0 && sel_c == 0, "trim or leg selection after a deferred recalibration");
             range_expected = 2'd2;
             trim_expected = 6'd22;
             #3000;
@@ -805,10 +813,10 @@ module tb_controller;
         #5000 ph_anod = 1'b1;
         #5000 code = 4'd7;
         #15000 ph_anod = 1'b0;
-        check(sel_a == 4'd12, "latched code lost after the pulse");
+        #1 check(sel_a == 0 && sel_b == 0 && sel_c == 0, "legs still selected after the pulse");
         #5000;
         pulse(20000, 10000, 20000);
-        check(sel_a == 4'd7 && sel_b == 4'd7 && sel_c == 4'd0, "next pulse did not take the new code");
+        check(cath_setting[19:8] == {4'd7, 4'd7, 4'd0}, "next pulse did not take the new code");
         expect_phases(cath_before, anod_before, 2, 2, "code changed inside a pulse");
         power_down();
 

@@ -34,9 +34,16 @@ Phases then pass only through combinational gating of the phase-enable pins, nev
 resampled by the clock. Each enable first passes a glitch filter with hysteresis (both
 filters identical, so both phases see the same delay), and a clockless timer on each
 phase switch cuts a phase held longer than its maximum width and keeps the channel idle
-until EN is toggled. While the channel is idle the sink's switch node is held near VREF by
-an on-chip buffer, so closing the cathodic switch moves no stored charge into the
-electrode.
+until EN is toggled. No output node swings to a rail while its phase switch is open. The
+DAC legs are selected only while a pulse is open or a calibration runs, so between pulses
+S carries no current and an on-chip buffer holds its switch node near VREF; from the end of
+the cathodic phase to the end of the pulse S keeps conducting from VDD. The mirror's
+output is steered into the buffer's node whenever neither the anodic nor the calibration
+switch is closed, and a keep-alive current of a few uA holds the mirror conducting while it
+is off, so its cascodes never pull the unit drains down. The leg cascode gates are driven
+by a source follower from a replica of the VCN diode, and a thin-oxide dummy on the gate
+line for each leg takes back the channel charge of the units it switches, so a pulse
+opening barely moves the DAC's bias.
 
 ```
  IBIAS --[bias]--IREF--> [sink_dac] = [dac_core] + selects, gate-line amplifier, switches
@@ -46,6 +53,7 @@ electrode.
                            F ==> FEED --> [source_mirror] = [mirror_core] + trim switches
                                                     OUT --+--[anodic]--> ELEC
                                                           +--[cal]-----> CALN
+                                                          +--[steer]---> DUMP
  CALN --> [integrator] --INTOUT--> [comparator] --COMP--> [controller] --TRIM[5:0]
  PH_CATH, PH_ANOD --> [deglitch] x 2 --> [controller] --> [level_shifter] x 16 --> switches
  cathodic and anodic switch drives --> [phase_timer] x 2 --> controller cut inputs
@@ -73,8 +81,9 @@ electrode.
 Every leaf is an xschem schematic drawn by hand, with the reason for each size beside the
 device and estimated wire loads drawn as capacitors. In the two cores the units of one
 group share their drain node and are drawn as one kit device with mult = units, which
-carries one area-scaled mismatch draw and keeps whole-channel runs short. The mirror core
-is drawn in layout and signed off on its own (below). The DAC core is not drawn yet.
+carries one area-scaled mismatch draw and keeps whole-channel runs short. Both cores are
+drawn in Magic and every channel bench that holds them runs on their extracted netlists
+(below).
 
 ## Ports
 
