@@ -32,8 +32,10 @@ corner of every CI run. `make crossings` adds three more, defined in crossings/c
 Results
 -------
 
-All figures below are from the schematic, one `make crossings` run of the commit that adds
-this page (every bench with `--samples 0`).
+All figures below are from one `make crossings` run of commit 5149414 (every bench with
+`--samples 0`): leaves from their schematics, and the DAC and mirror cores from their
+extracted layouts in the benches that hold them (trim, legs, dnl, headroom, stress,
+untrimmed).
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +49,9 @@ this page (every bench with `--samples 0`).
      - 65.7 deg
      - 71.8 deg
    * - reference, phase margin (>= 60 deg)
-     - 69.2 deg
-     - 70.0 deg
-     - 71.4 deg
+     - 68.5 deg
+     - 69.1 deg
+     - 72.3 deg
    * - comparator, decision for 50 mV (<= 2 us)
      - 0.115 us
      - 0.110 us
@@ -59,13 +61,13 @@ this page (every bench with `--samples 0`).
      - 4.9 / 11.3 ns
      - 4.2 / 10.7 ns
    * - trim, residual at the found code (<= 0.15 %)
-     - 0.004 %
-     - 0.045 %
-     - 0.002 %
+     - 0.005 %
+     - 0.044 %
+     - 0.003 %
    * - trim, smallest / largest step
-     - 0.247 / 0.260 %
-     - 0.218 / 0.261 %
-     - 0.247 / 0.260 %
+     - 0.246 / 0.261 %
+     - 0.219 / 0.261 %
+     - 0.246 / 0.261 %
    * - trim, span TRIM 0 / TRIM 63
      - -7.87 / 7.88 %
      - -7.86 / 7.92 %
@@ -75,25 +77,25 @@ this page (every bench with `--samples 0`).
      - 0.0003 LSB
      - 0.0002 LSB
    * - headroom, amplitude change (<= 1 %)
-     - 0.028 %
+     - 0.025 %
      - 0.017 %
-     - 0.058 %
+     - 0.049 %
    * - headroom, 240 uA into 5 kOhm, drop
-     - 0.029 %
+     - 0.028 %
      - 0.023 %
-     - 0.021 %
+     - 0.018 %
    * - stress, thin-oxide peak at pulse openings (<= 1.95 V)
-     - 1.25 V
-     - 1.36 V
-     - 1.25 V
+     - 1.23 V
+     - 1.33 V
+     - 1.24 V
    * - untrimmed, ratio before trim at code 15
      - 0.134 %
      - 0.137 %
      - 0.137 %
    * - untrimmed, ratio shift with CALN 4.5 mV off VREF (<= 0.05 %)
-     - 8e-6 %
-     - 6e-6 %
-     - 6e-6 %
+     - 7e-6 %
+     - 5e-6 %
+     - 5e-6 %
    * - deglitch, glitches passed / edges missed (0 / 0)
      - 0 / 0
      - 0 / 0
@@ -119,11 +121,11 @@ Every block works at every crossing. The trim-leg weights miss their own 2 % row
 crossings as they do at the slow and fast corners: the fractional legs are longer devices
 whose threshold tracks the unit's only partly, so their weights drift with current. The row
 stays in signoff/pending (trim_leg_weights) with its attempts in doc/failures.rst; the
-residual at the found code, which the drift would spoil, stays within 0.045 % everywhere.
+residual at the found code, which the drift would spoil, stays within 0.044 % everywhere.
 
 The phase timer's shortest maximum width, 154 us with low poly resistance against slow
 transistors, is the closest figure to its limit (150 us): the resistor sets the charging
 current and the MOS threshold the trip point, so the two move apart here.
 
-The whole-channel benches (pulse, startup, leakage) were not run at the crossings: each takes
-7 to 20 minutes of one core.
+The whole-channel benches (pulse, startup, leakage) and vcn_kick were not run at the
+crossings: the first three take 7 to 23 minutes of one core each.

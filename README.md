@@ -65,9 +65,9 @@ opening barely moves the DAC's bias.
 | bias | xschem/bias.sch | cascoded mirror tree of IBIAS, power-down |
 | dac_core | xschem/dac_core.sch | S and F unit arrays (4 uA units, 1, 2, 4, 8 per bit in legs A, B and C) with their cascodes, reference unit |
 | dac_select | xschem/dac_select.sch | leg select: passes VCN to a leg's cascode gates or holds them at VSS |
-| sink_dac | xschem/sink_dac.sch | dac_core, 12 leg selects, gate-line amplifier, cascode bias, limiters, cathodic, calibration and feed switches, sink precharge switch |
+| sink_dac | xschem/sink_dac.sch | dac_core, 12 leg selects, gate-line amplifier, cascode bias and a source follower driving the leg cascode gates from it, a gate-line dummy for each leg, limiters, cathodic, calibration and feed switches, sink precharge switch, gap steering of S from VDD |
 | mirror_core | xschem/mirror_core.sch | PMOS mirror: diode, base output, fixed 1/8 leg, trim legs and half-step leg with their cascodes |
-| source_mirror | xschem/source_mirror.sch | mirror_core, trim-leg cascode switches, cascode bias, power-down, anodic and calibration switches |
+| source_mirror | xschem/source_mirror.sch | mirror_core, trim-leg cascode switches, cascode bias, keep-alive current, anodic, calibration and steering switches |
 | dump_buffer | xschem/dump_buffer.sch | unity buffer holding the precharge node near VREF |
 | integrator | xschem/integrator.sch | two-stage Miller op-amp, 5 pF MIM Cint, reset switch |
 | comparator | xschem/comparator.sch | two-stage open-loop comparator, 1.8 V output stage |
