@@ -6,8 +6,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl stdcells layout extracted clean
-all: netlists rtl stdcells layout extracted
+.PHONY: all netlists rtl stdcells layout extracted model clean
+all: netlists rtl stdcells layout extracted model
 
 netlists: $(NETLISTS)
 
@@ -50,6 +50,14 @@ rtl: build/rtl/controller.vvp
 build/rtl/controller.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# VERILOG-A MODEL OF DAC, MIRROR AND TRIM
+MODELS := $(basename $(notdir $(wildcard model/*.va)))
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # KIT STANDARD CELLS USED AROUND THE CONTROLLER
 stdcells: build/spice/stdcells.spice
