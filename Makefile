@@ -79,6 +79,11 @@ check: all test
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
+# CONTROLLER THROUGH THE STOCK OPENROAD FLOW
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges. Benches run
 # side by side, the corners of one bench one after another (a bench's run folder is shared).
