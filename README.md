@@ -110,27 +110,32 @@ phase enable are ignored, and pulses or gaps of 150 ns or more always pass.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with estimated wire loads and
-junction areas, the controller co-simulated in ngspice through d_cosim), from the
-`signoff run signoff/channel.toml` of the clean-clone `.ci/run` of commit 598cdc1 (44
-minutes on 8 cores, empty HOME; 71 measurement tests passed; SIGNOFF OPEN with 50 of 55
-spec items met and the other 5 in signoff/pending). The cores are not drawn yet, so no
-figure comes from an extracted layout. For mismatch rows the range
-over the 16 fixed-seed samples at tt is given.
+The figures below come from `signoff run signoff/channel.toml` in the clean-clone `.ci/run`
+of commit 42cc04b (exit 0; SIGNOFF OPEN with 51 of 56 spec items met and the other five in
+signoff/pending; 85 measurement tests passed; 3,640 s on 8 cores with an empty HOME, on a
+machine that was also running other simulations for part of the time). The DAC core and
+the mirror core are simulated from their extracted layouts (Magic, wiring capacitance,
+parallel units merged) in every bench that holds them: pulse, dnl, headroom, leakage,
+startup, trim, legs, stress, vcn_kick and untrimmed. The other leaves are simulated from
+their schematics with junction areas and estimated wire loads, and the controller is
+co-simulated in ngspice through d_cosim. signoff marks these rows "met on the schematic"
+because some blocks of each bench are not drawn, and its notes name the blocks that were
+simulated without layout. For mismatch rows the range over the 16 fixed-seed samples at tt
+is given.
 
 | row | limit | bench | tt | slow | fast | mismatch (16, tt) |
 |---|---|---|---|---|---|---|
-| charge mismatch, code 15, 120 uA range (2 us gap) | <= 0.5 % | pulse | 0.082 % | 0.091 % | 0.091 % | 0.004 to 0.166 % |
-| charge mismatch, code 8 | <= 1 % | pulse | 0.030 % | 0.001 % | 0.047 % | 0.005 to 0.159 % |
-| charge mismatch, code 4 | <= 1 % | pulse | 0.017 % | 0.023 % | 0.065 % | 0.010 to 0.239 % |
-| amplitude error, code 15 | <= 5 % | pulse | 0.30 % | 0.24 % | 0.36 % | 0.05 to 1.78 % (own row) |
+| charge mismatch, code 15, 120 uA range (2 us gap) | <= 0.5 % | pulse | 0.001 % | 0.023 % | 0.020 % | 0.008 to 0.157 % |
+| charge mismatch, code 8 | <= 1 % | pulse | 0.004 % | 0.007 % | 0.049 % | 0.007 to 0.283 % |
+| charge mismatch, code 4 | <= 1 % | pulse | 0.015 % | 0.018 % | 0.064 % | 0.005 to 0.202 % |
+| amplitude error, code 15 | <= 5 % | pulse | 0.39 % | 0.27 % | 0.55 % | 0.06 to 1.63 % (own row) |
 | calibration time | <= 300 us | pulse | 258.5 us | 258.5 us | 258.5 us | |
-| supply current in calibration | <= 60 uA | pulse | 25.1 uA | | | |
-| DNL, 16 codes, both phases | <= 0.25 LSB | dnl | 0.0003 | 0.0003 | 0.0002 | 0.002 to 0.011 |
-| amplitude change, ELEC 0.9 V to VDD - 0.9 V | <= 1 % | headroom | 0.021 % | 0.017 % | 0.058 % | |
-| idle electrode leakage, 70 C, after a code-15 pulse | <= 5 nA | leakage | 0.45 nA | 0.17 nA | 1.19 nA | |
-| stray charge to calibration done | <= 10 pC | startup | 0.059 pC | 0.052 pC | 0.065 pC | |
-| gate-line loop phase margin | >= 60 deg | reference | 71.2 | 71.0 | 69.1 | |
+| supply current in calibration | <= 60 uA | pulse | 29.7 uA | | | |
+| DNL, 16 codes, both phases | <= 0.25 LSB | dnl | 0.0003 | 0.0003 | 0.0002 | 0.003 to 0.016 |
+| amplitude change, ELEC 0.9 V to VDD - 0.9 V | <= 1 % | headroom | 0.021 % | 0.017 % | 0.049 % | |
+| idle electrode leakage, 70 C, after a code-15 pulse | <= 5 nA | leakage | 0.004 nA | 0.004 nA | 0.008 nA | |
+| stray charge to calibration done | <= 10 pC | startup | 0.058 pC | 0.061 pC | 0.064 pC | |
+| gate-line loop phase margin | >= 60 deg | reference | 71.6 | 71.9 | 68.4 | |
 | integrator phase margin, worse loop state | >= 60 deg | integrator | 69.0 | 68.8 | 69.0 | |
 | logic bench failures, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | |
 
@@ -138,90 +143,167 @@ Own rows, for the plan's block budgets and the review's findings:
 
 | row | limit | bench | tt | slow | fast |
 |---|---|---|---|---|---|
-| thin-oxide peak at pulse openings, ranges 1 and 2 | <= 1.95 V | stress | 1.31 V | 1.35 V | 1.26 V |
-| residual at the found trim, half step on | <= 0.15 % | trim | 0.024 % | 0.045 % | 0.002 % |
-| smallest / largest trim step | >= 0.15 / <= 0.3 % | trim | 0.235 / 0.255 % | 0.218 / 0.261 % | 0.247 / 0.260 % |
+| thin-oxide peak at pulse openings, ranges 1 and 2 | <= 1.95 V | stress | 1.30 V | 1.33 V | 1.24 V |
+| charge error of a phase's first 38 us against its plateau, 240 uA range | <= 0.25 % | vcn_kick | 0.078 % | 0.055 % | 0.115 % |
+| residual at the found trim, half step on | <= 0.15 % | trim | 0.023 % | 0.044 % | 0.003 % |
+| smallest / largest trim step | >= 0.15 / <= 0.3 % | trim | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.246 / 0.261 % |
 | trim span, TRIM 0 / TRIM 63 | <= -7.5 / >= 7.5 % | trim | -7.87 / 7.90 % | -7.86 / 7.92 % | -7.87 / 7.88 % |
-| trim-leg weights at codes 4 and 15 | <= 2 % | legs | 1.91 % | 4.3 % (missed) | 6.2 % (missed) |
-| ratio shift with CALN 4.5 mV off VREF | <= 0.05 % | untrimmed | 4e-6 % | 6e-6 % | 6e-6 % |
-| mismatch before trim, code 15, 16 samples | inside +-7.5 % | untrimmed | -0.22 to +0.49 % | | |
-| width-error difference of the two phase paths | <= 50 ns | pulse | 7.7 ns | 11.6 ns | 2.0 ns |
+| trim-leg weights at codes 4 and 15 | <= 2 % | legs | 1.94 % | 4.3 % (missed) | 6.2 % (missed) |
+| ratio shift with CALN 4.5 mV off VREF | <= 0.05 % | untrimmed | 3e-6 % | 5e-6 % | 5e-6 % |
+| mismatch before trim, code 15, 16 samples | inside +-7.5 % | untrimmed | -0.34 to +0.49 % | | |
+| width-error difference of the two phase paths | <= 50 ns | pulse | 1.8 ns | 5.4 ns | 0.9 ns |
 | level-shifter skew, OUT / OUT_B | <= 50 ns | level_shifter | 4.4 / 11.0 ns | 5.2 / 13.6 ns | 4.0 / 9.0 ns |
 | comparator decision, 50 mV | <= 2 us | comparator | 0.121 us | 0.110 us | 0.130 us |
-| electrode current, one supply alone | <= 5 nA | startup | 0.71 nA | 0.97 nA | 0.70 nA |
-| charge from the first supply ramp | <= 10 pC | startup | 1.26 pC | 1.27 pC | 1.08 pC |
+| electrode current, one supply alone | <= 5 nA | startup | 0.02 nA | 0.0005 nA | 0.36 nA |
+| charge from the first supply ramp | <= 10 pC | startup | 0.93 pC | 0.84 pC | 1.07 pC |
 | trim spread over the three power-up cases | <= 1 LSB | startup | 0 | 0 | 0 |
 | maximum phase width (phase timer), false cuts | 150 to 500 us, 0 | phase_timer | 253 us, 0 | 224 us, 0 | 252 us, 0 |
 | glitches passed, width error of the filter | 0, <= 5 ns | deglitch | 0, 1.5 ns | 0, 1.5 ns | 0, 0.9 ns |
-| power-on reset release, margin over the flop level | <= 1.65 V, >= 0.1 V | por | 1.25 V, 0.75 V | 1.47 V, 0.79 V | 1.11 V, 0.77 V |
+| power-on reset release, margin over the flop level | <= 1.65 V, >= 0.1 V | por | 1.25 V, 0.75 V | 1.47 V, 0.79 V | 1.11 V, 0.76 V |
 | noise comparator accepted (per 64 enables), square / stuck | <= 1, 0 / 0 | logic | 0.6, 0 / 0 | | |
 | calibration with one failed verification | <= 300 us | logic | 294.9 us | | |
 
 Other figures of the same run: trim code found 31 at every corner; edge charge of the
-cathodic / anodic phase at code 15 (2 us gap) 2.9 / 7.9 pC at tt, 6.4 / 7.8 pC at slow and
-3.4 / 12.4 pC at fast. The anodic edge charge is above the plan's 3 pC a phase: at the 2 us
-gap the anodic phase starts about 3 uA high for a few microseconds (the VCN and gate-line
-kick of D8). The mismatch rows still hold with margin; the VCN buffer that
-would remove the kick is listed in signoff/pending.
+cathodic / anodic phase at code 15 (2 us gap) 1.40 / -0.77 pC at tt, 0.74 / -0.70 pC at
+slow and 3.94 / 0.95 pC at fast. In the power-up case with EN before VDD the slow corner
+repeats its search (doc/failures.rst) and still finds code 31.
 
 The crossings of the specification's ranges (fast and hot at 4.5 V, passives against
 transistors) are in doc/crossings.rst: every block works there, and the trim-leg weights
 miss their own row as at the slow and fast corners.
 
-The pulse bench at tt (doc/pulse_tt.png, drawn by scripts/plot_pulse.py from the same run)
-shows no electrode current before CAL_DONE, the six decisions, the verifying pair and the
-six known-sign trials at the end codes, then a cathodic and an anodic phase at codes 15
-(2 us gap), 8 and 4:
+The pulse bench at tt (doc/pulse_tt.png, drawn by scripts/plot_pulse.py from an earlier run
+of the schematic channel) shows no electrode current before CAL_DONE, the six decisions, the
+verifying pair and the six known-sign trials at the end codes, then a cathodic and an
+anodic phase at codes 15 (2 us gap), 8 and 4:
 
 ![pulse bench at tt](doc/pulse_tt.png)
 
-The figures not met and the parts not yet built are listed in signoff/pending: the Verilog-A
-model, the controller's flow, the DAC core's layout and the extracted channel runs, the
-model and logic faults, the datasheet, the trim-leg weights at slow and fast, steering the mirror
-output between phases, the VCN buffer, and the integrator's resting level after
-calibration.
+## Model
 
-## Mirror core layout
-
-layout/mirror_core.tcl draws the mirror core in Magic with the kit's device generators, and
-`make layout` writes build/layout/mirror_core.mag and its GDS from it.
-
-![mirror core layout](doc/mirror_core_layout.png)
-
-The 207 units (W 4.4 um, L 4 um) form one array of 23 by 9 inside a ring of dummy units
-whose terminals are all on VDDS. Diode and base units alternate, and the trim legs T5 to T2
-are placed in pairs that are point-symmetric about the centre unit (T2), so every group has
-its centroid at the centre of the array. Each column carries eight vertical metal2 tracks
-(VDDS, FEED and the six drain nets), every unit reaches them through the same stubs, and
-the tracks end on metal3 buses above the array. The long fractional legs sit in two rows
-below the array, each row symmetric about the array's centre line. One n-well holds all
-thin-oxide devices, with an n-tap ring and n-tap lines through every fourth column gap to
-keep each p-diffusion within 15 um of a tap. The thick-oxide cascodes (MDC and MBC drawn as
-10 and 8 fingers) sit above the buses in their own well and ring, and a p-tap ring on VSS
-surrounds the block.
-
-signoff/mirror_core.toml signs the cell off on its extracted netlist (capacitance only) at
-the channel's three corners. Its row is the trim step from benches/mirror_step.sp, which
-sets all 64 TRIM codes at the 120 uA feed of code 15, range 1, with VCP at VDD - 1.6 V,
-OUT at VDD/2 and the half-step leg off. Steps are in % of the feed current.
+The Verilog-A model (model/channel_model.va, compiled by OpenVAF in `make all`) holds the
+DAC, mirror and trim as equations: the current of each bit in legs A, B and C of both
+branches, the mirror base, six trim legs and half leg (each taken at codes 15 and 3 of its
+range and following the square root of the feed current between them), an Early voltage
+per phase, and for each range, phase and edge a fixed charge plus a time shift times the
+phase current. The `model` bench (model/bench.py) takes every parameter at the corner from
+the blocks with both cores extracted: DC runs for the unit groups, leg weights and
+compliance, and cathodic-first pulses at codes 15 and 3 of each range for the edge terms.
+It applies the controller's search to the model's code-15 table of each range, then runs
+the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us phases,
+2 us gap) and over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0 to 2 drawn with seed
+1). The figures below come from `signoff sim signoff/channel.toml model` on commit 703d3de
+(the fast corner from the run just before it, with the same computation).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| smallest / largest trim step | >= 0.15 / <= 0.3 % | 0.233 / 0.255 % | 0.212 / 0.262 % | 0.247 / 0.261 % |
-| ratio error at TRIM 0 / TRIM 63 | | -7.85 / 7.93 % | -7.83 / 7.97 % | -7.86 / 7.89 % |
+| code-15 amplitude, model against transistors | <= 1 % | 0.004 % | 0.005 % | 0.014 % |
+| worst mismatch over every code and range (stretch) | <= 0.2 % | 0.082 % | 0.096 % | 0.122 % |
+| worst amplitude error over every code and range (own row) | <= 5 % | 0.42 % | 0.29 % | 0.61 % |
+| residual charge after 10,000 pulses, mean DC current | | 32.2 nC, 3.2 nA | 35.0 nC, 3.5 nA | 39.2 nC, 3.9 nA |
+| code 1, 60 uA range, model / transistors | | 0.082 / 0.126 % | 0.096 / 0.127 % | 0.122 / 0.160 % |
+| code 1, 240 uA range, model / transistors | | 0.047 / 0.033 % | 0.014 / 0.037 % | 0.115 / 0.047 % |
 
-Every unit is its own device in the extracted netlist, so each gets its own mismatch draw.
-Over 16 fixed-seed samples at tt the smallest and largest steps range from 0.11 to 0.36 %
-(sigma 0.05 %), outside the row's limits. The unit size sets this spread, and the row is
-held at the corners only.
+The worst mismatch is at code 1 of the 60 uA range at every corner, where the edge charges
+set it. The edge terms come from codes 15 and 3 and predict code 1 within 0.07 percentage
+points of the transistor runs.
 
-The run passes DRC (the kit's KLayout deck and Magic's full rules), LVS and the row, and
-LVS catches the planted layout fault (tests/faults/mirror_table_typo.patch). The cell
-covers 21,513 um2. Magic extracts 3,224 fF of wiring capacitance in all. FEED carries
-986 fF of it, OUT 55 fF and VCP 62 fF, against the 300, 200 and 100 fF that the schematic
-estimated. Those estimates are removed from the schematic, and signoff/channel.toml does
-not point at the layout yet, so the whole-channel benches still simulate the schematic
-core, now without its wire loads.
+## Controller flow
+
+flow/run.sh (`make flow`) takes rtl/controller.sv through the stock OpenROAD flow on
+sky130hd, with flow/config.mk and the constraints in flow/controller.sdc, in build/flow.
+Timing is repaired at the slow and fast corners together (ss_100C_1v60 and ff_n40C_1v95,
+both outside the 1.71 to 1.89 V and 0 to 70 C of VDD18), and the routed design is then
+timed again in OpenSTA one corner per session, on parasitics extracted with the kit's
+OpenRCX rules and with a 5 % early and late derate. CLK (1 MHz) and both phase enables are
+clocks, the enables at a 25 ns half period, the shortest pulse or gap that the glitch
+filter passes. The three clocks are asynchronous to each other: every crossing is held to
+20 ns and only the hold checks between clocks are removed. The figures come from
+`signoff sim signoff/channel.toml flow` on commit cd3b534, from the routed layout with
+extracted parasitics.
+
+| figure | value |
+|---|---|
+| logic cells (taps and fillers excluded), flops | 618, 66 |
+| logic cell area, die | 5,898 um2, 133 x 133 um |
+| router DRC markers, unrouted nets | 0, 0 |
+| worst setup slack, slow / fast | 5.11 / 8.20 ns |
+| worst hold slack, slow / fast | 0.628 / 0.157 ns |
+| supply current at 1 MHz, tt (estimate from report_power) | 3.8 uA |
+
+The current is an estimate with CLK at 1 MHz, the phase enables still and the tool's
+default activity on the other inputs; the co-simulated calibration-current figure above
+leaves it out. The flow's GDS has not been through LVS.
+
+## Core layout
+
+The two cores are drawn in Magic with the kit's device generators, one short Tcl script each
+(layout/dac_core.tcl, layout/mirror_core.tcl). `make layout` writes their .mag and GDS into
+build/layout, and `make extracted` extracts them with `signoff extract` and merges the
+parallel units of each group (scripts/merge_parallel.py) into the netlists that the channel
+benches simulate. The pictures are drawn from the GDS by scripts/layout_png.py.
+
+![DAC core layout](doc/dac_core_layout.png)
+
+**DAC core.** The 121 active cells form an 11 by 11 checkerboard inside a ring of 48 dummy
+units (gate, drain and source shorted): S units on even cells, F units on odd cells, the
+reference unit at the centre, and each group's units in pairs that are point-symmetric about
+the centre, so every group of S and F has its centroid there. Units are W 4 um, L 20 um, so a
+column is wide enough for 25 metal3 tracks over the gates, one for each group, and every unit
+reaches its group's track through the same stub. A substrate tap runs under each row's VSS
+line, within 3 um of every unit, inside a VSS ring. The thick-oxide cascodes sit in a row
+above the array (S) and below it (F and the reference), each centred on one of its group's
+tracks, and the cascode-gate lines run round the right side so that the S and F cascodes of
+a group share one net.
+
+![mirror core layout](doc/mirror_core_layout.png)
+
+**Mirror core.** The 207 units (W 4.4 um, L 4 um) form one array of 23 by 9 inside a ring of
+dummy units whose terminals are all on VDDS. Diode and base units alternate, and the trim
+legs T5 to T2 are placed in pairs that are point-symmetric about the centre unit (T2), so
+every group has its centroid at the centre of the array. Each column carries eight vertical
+metal2 tracks (VDDS, FEED and the six drain nets), every unit reaches them through the same
+stubs, and the tracks end on metal3 buses above the array. The long fractional legs sit in
+two rows below the array, each row symmetric about the array's centre line. One n-well holds
+all thin-oxide devices, with an n-tap ring and n-tap lines through every fourth column gap,
+and the thick-oxide cascodes sit above the buses in their own well and ring, inside a p-tap
+ring on VSS.
+
+Both cores are signed off on their own (signoff/dac_core.toml and signoff/mirror_core.toml,
+at the channel's three corners), in the same clean-clone run of 42cc04b:
+
+| cell | area | wiring capacitance | DRC, LVS | row | result |
+|---|---|---|---|---|---|
+| dac_core | 42,244 um2 | 5,408 fF | pass, match | S-to-F ratio error, code 4 of the 120 uA range, 16 samples at tt (<= 0.35 %) | 0.003 to 0.195 %, SIGNOFF PASS |
+| mirror_core | 21,513 um2 | 3,224 fF | pass, match | trim step at the three corners (0.15 to 0.3 %) | worst 0.255 / 0.262 / 0.261 % (largest step, tt / slow / fast) |
+| mirror_core | | | | the same steps in 16 samples at tt | 0.112 to 0.358 %, missed, SIGNOFF OPEN |
+
+DRC is the kit's KLayout deck and Magic's full rules. LVS catches both planted layout faults
+(a DAC unit drawn on another group's track, and a mirror base unit typed as a diode unit in the placement table).
+In the mirror every unit is its own device in the extracted netlist, with its own mismatch
+draw, and the spread of the binary steps under mismatch comes from the unit size. The
+8-unit T5 leg's own mismatch (about 0.06 % of the output, one sigma) lands on the major
+carry, and a segmented top leg would hold it. That row stays in signoff/pending.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that `signoff run` applies to a copy and expects a check
+to catch:
+
+| patch | slip | caught by |
+|---|---|---|
+| mirror_vcp_parked | the mirror's cascode bias parked at VDDS while the mirror is off | thin_oxide_stress (5.0 V at tt) |
+| dac_select_swapped | the select of bit 1 in range leg B wired to SEL_B2 | model_every_code_amplitude (about 50 %) |
+| controller_unlatched_code | leg selection from the CODE pins instead of the latched code | logic_bench (19 failures) |
+| dac_unit_on_wrong_track | a DAC unit drawn on another group's track | LVS of dac_core |
+| mirror_table_typo | a mirror base unit typed as a diode unit | LVS of mirror_core |
+
+## Open items
+
+signoff/pending lists what is not met or not built, and CI prints it: the datasheet, the
+logic bench's comparator driven from the model, the trim-leg weights at the slow and fast
+corners (three attempts in doc/failures.rst), and the mirror core's trim steps under
+mismatch.
 
 ## Running it
 
@@ -235,14 +317,17 @@ signoff/) run with:
 
     make check
 
-`.ci/run` installs what the tests need and calls `make check`. `make crossings` runs each
-block's shortest bench at the crossings, outside CI.
+`.ci/run` installs what the tests need and calls `make check`. `make flow` runs the
+controller's flow alone, and `make crossings` runs each block's shortest bench at the
+crossings, outside CI.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, the sky130A PDK
-under `PDK_ROOT`, Magic for the layout, Python 3 with numpy, scipy, pytest and matplotlib
-(for the plot), the klayout Python module for the layout picture, and
+under `PDK_ROOT`, Magic for the layout, OpenVAF for the model, Yosys, OpenROAD and
+OpenROAD-flow-scripts (`FLOW_HOME`, default /opt/orfs/flow) for the controller's flow,
+Python 3 with numpy, scipy, pytest and matplotlib (for the plot), the klayout Python module
+for the layout pictures, and
 `signoff`, the machine's sign-off command, which judges every row of
 signoff/channel.limits.toml and the project's own rows over the corners and mismatch
 samples. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
