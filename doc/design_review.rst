@@ -284,8 +284,10 @@ Review of the schematic channel
        neither ANOD nor M_CAL is closed, and a keep-alive current of a few uA holds the
        mirror conducting while it is off, so the cascodes never pull the unit drains down
        (two earlier forms broke the thin-oxide row, doc/failures.rst).
-     - stress bench at three corners (1.32 / 1.35 / 1.52 V); pulse bench edge charges
-       (anodic edge at code 15 from 8.1 to 6.4 pC at tt)
+     - stress bench at three corners (1.30 / 1.33 / 1.24 V in the clean-clone run of
+       42cc04b); pulse bench edge charges (code 15, cathodic / anodic 1.40 / -0.77 pC at tt
+       in the same run, against 2.9 / 7.9 pC before the repair); model bench (code 1 of the
+       60 uA range, model and transistors)
 
 Review of the changed plan
 --------------------------
