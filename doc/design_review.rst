@@ -107,9 +107,12 @@ run that covers it, or the pending row that stands for it while the part is not 
      - No row holds the extracted core to the mismatch and compliance limits, so a
        layout that adds 0.3 % of coupling would still pass on the schematic.
      - release with an unchecked core
-     - A configuration of kind analog for the drawn core runs the pulse and headroom
-       benches with its extracted netlist under the same limits.
-     - pending until the core is drawn (signoff/pending, core_layout)
+     - signoff/channel.toml points at the extracted netlists of dac_core and mirror_core,
+       so the pulse, headroom, dnl and trim benches (and every other bench that holds the
+       cores) run on them under the same limits; each core also has its own configuration
+       of kind analog with DRC, LVS and one row.
+     - pulse, headroom and dnl benches at three corners and in the 16-sample run (clean-clone
+       run of 42cc04b); signoff/dac_core.toml, signoff/mirror_core.toml
    * - S5
      - EN high and VDD rising in the middle of a search. Early decisions read a dead
        comparator and clear their bits, late ones are right, and the result is no end
@@ -272,8 +275,9 @@ Review of the schematic channel
      - The co-simulated controller draws no current, so the calibration-current figure
        leaves the logic out.
      - figure low by the logic's share
-     - The flow's power report will give the controller's current as an estimate.
-     - signoff/pending (controller_flow)
+     - The flow's power report gives the controller's current as an estimate, 3.8 uA at
+       1 MHz, beside the 29.7 uA of the co-simulated calibration.
+     - flow bench (cd3b534)
    * - D21
      - Between phases the mirror output sits at VDDS with ANOD open; closing ANOD dumps
        its charge into the electrode (about 2 pC at range 0, several tenths of a percent at
