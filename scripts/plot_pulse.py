@@ -39,7 +39,7 @@ def main(source, target):
     for axis in axes:
         axis.grid(alpha=0.3)
 
-    figure.suptitle("pulse bench, tt corner, schematic: calibration, then codes 15, 8, 4", fontsize=10)
+    figure.suptitle("pulse bench, tt corner, cores extracted: calibration, then codes 15, 8, 4", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 

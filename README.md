@@ -110,10 +110,13 @@ phase enable are ignored, and pulses or gaps of 150 ns or more always pass.
 
 ## Results
 
+The datasheet (doc/datasheet.md) collects the operating conditions and the electrical
+characteristics with the source of each figure.
+
 The figures below come from `signoff run signoff/channel.toml` in the clean-clone `.ci/run`
-of commit 42cc04b (exit 0; SIGNOFF OPEN with 51 of 56 spec items met and the other five in
-signoff/pending; 85 measurement tests passed; 3,640 s on 8 cores with an empty HOME, on a
-machine that was also running other simulations for part of the time). The DAC core and
+of commit 821c4cc (exit 0 after 2,633 s on 8 cores with an empty HOME; 120 measurement tests
+passed; SIGNOFF OPEN with 56 of 57 spec items met, the trim-leg weights open in
+signoff/pending; all three planted faults of the channel caught). The DAC core and
 the mirror core are simulated from their extracted layouts (Magic, wiring capacitance,
 parallel units merged) in every bench that holds them: pulse, dnl, headroom, leakage,
 startup, trim, legs, stress, vcn_kick and untrimmed. The other leaves are simulated from
@@ -172,8 +175,8 @@ The crossings of the specification's ranges (fast and hot at 4.5 V, passives aga
 transistors) are in doc/crossings.rst: every block works there, and the trim-leg weights
 miss their own row as at the slow and fast corners.
 
-The pulse bench at tt (doc/pulse_tt.png, drawn by scripts/plot_pulse.py from an earlier run
-of the schematic channel) shows no electrode current before CAL_DONE, the six decisions, the
+The pulse bench at tt (doc/pulse_tt.png, drawn by scripts/plot_pulse.py from the same run)
+shows no electrode current before CAL_DONE, the six decisions, the
 verifying pair and the six known-sign trials at the end codes, then a cathodic and an
 anodic phase at codes 15 (2 us gap), 8 and 4:
 
@@ -192,8 +195,7 @@ compliance, and cathodic-first pulses at codes 15 and 3 of each range for the ed
 It applies the controller's search to the model's code-15 table of each range, then runs
 the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us phases,
 2 us gap) and over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0 to 2 drawn with seed
-1). The figures below come from `signoff sim signoff/channel.toml model` on commit 703d3de
-(the fast corner from the run just before it, with the same computation).
+1). The figures below come from the model bench of the same clean-clone run of 821c4cc.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -218,9 +220,9 @@ timed again in OpenSTA one corner per session, on parasitics extracted with the 
 OpenRCX rules and with a 5 % early and late derate. CLK (1 MHz) and both phase enables are
 clocks, the enables at a 25 ns half period, the shortest pulse or gap that the glitch
 filter passes. The three clocks are asynchronous to each other: every crossing is held to
-20 ns and only the hold checks between clocks are removed. The figures come from
-`signoff sim signoff/channel.toml flow` on commit cd3b534, from the routed layout with
-extracted parasitics.
+20 ns and only the hold checks between clocks are removed. The figures come from the flow
+bench of the same clean-clone run of 821c4cc, from the routed layout with extracted
+parasitics.
 
 | figure | value |
 |---|---|
@@ -270,7 +272,7 @@ and the thick-oxide cascodes sit above the buses in their own well and ring, ins
 ring on VSS.
 
 Both cores are signed off on their own (signoff/dac_core.toml and signoff/mirror_core.toml,
-at the channel's three corners), in the same clean-clone run of 42cc04b:
+at the channel's three corners), in the same clean-clone run of 821c4cc:
 
 | cell | area | wiring capacitance | DRC, LVS | row | result |
 |---|---|---|---|---|---|
@@ -300,8 +302,8 @@ to catch:
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it: the datasheet, the
-logic bench's comparator driven from the model, the trim-leg weights at the slow and fast
+signoff/pending lists what is not met or not built, and CI prints it: the datasheet's
+remaining curves, the logic bench's comparator driven from the model, the trim-leg weights at the slow and fast
 corners (three attempts in doc/failures.rst), and the mirror core's trim steps under
 mismatch.
 

@@ -1,0 +1,158 @@
+# Biphasic stimulus channel with self-trimmed charge balance
+
+The channel drives one electrode of a retinal-implant micronode with cathodic-first
+biphasic constant-current pulses of I = 4 uA x 2^RANGE x CODE (full scale 60, 120 or
+240 uA) on SKY130 (sky130A). At enable it trims the ratio of its anodic source to its
+cathodic sink so that both phases of every pulse carry the same charge, because net DC
+into the electrode causes gas and pH change in tissue.
+
+Unless stated otherwise, every figure below comes from the clean-clone `.ci/run` of commit
+821c4cc (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
+are simulated from their extracted layouts, the other analog blocks from their schematics
+with junction areas and estimated wire loads, and the controller is co-simulated from its
+RTL. Model figures come from the Verilog-A model in the same run, and controller figures
+from the routed layout of the OpenROAD flow (flow bench of the same run). Typical is tt,
+5.0 V, 27 C; slow is ss, 4.5 V, 0 C with high resistance and capacitance; fast is ff,
+5.5 V, 70 C with low resistance and capacitance.
+
+## Operation
+
+A cascoded binary-weighted NMOS DAC has two matched branches on one gate line. Branch S
+sinks the cathodic phase and branch F feeds a cascoded PMOS mirror whose trimmed copy
+sources the anodic phase. The mirror ratio is 0.92125 + 0.0025 x TRIM over six bits
+(+-8 % in 0.25 % steps), with a half-step leg that is switched in after calibration.
+
+When EN rises with RANGE 0 to 2, the controller latches RANGE, forces code 15, connects
+both branches to the calibration node and waits 64 clock cycles for the gate line. A
+Miller integrator holds that node at VREF and integrates the difference of the two
+currents, and a comparator reads the sign of the ramp. A successive-approximation search
+sets TRIM one bit at a time, two trials check that the result brackets the balance, and
+six short trials at the end codes check that the comparator answers at all. CAL_DONE then
+rises and the channel is armed.
+
+While armed, each rising edge of PH_CATH opens a pulse with the CODE present at that edge.
+The cathodic switch follows PH_CATH, and the anodic switch follows PH_ANOD once the
+cathodic phase has ended. Both enables pass through identical glitch filters and are
+gated without the clock. The DAC legs are selected only while a pulse is open, and between
+phases every output node is held near VREF or steered into an on-chip buffer, so closing
+a phase switch moves no stored charge into the electrode. A phase held longer than the
+phase timer's maximum width is cut, and the channel stays idle until EN is toggled.
+
+![calibration and pulses at tt](pulse_tt.png)
+
+The figure shows the pulse bench at tt: no electrode current before CAL_DONE, the six
+search decisions, the verifying pair and the six end-code trials, then pulses at codes 15
+(2 us gap), 8 and 4. It was drawn by scripts/plot_pulse.py from the pulse bench's record
+in the same run.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 4.5 to 5.5 V | bias, integrator, comparator, level shifters, DAC reference, precharge buffer |
+| VDDS | supply | = VDD | source mirror, feed branch and precharge buffer |
+| VDD18 | supply | 1.71 to 1.89 V | controller, glitch filters, phase timers, level-shifter inputs, comparator output |
+| VSS | ground | 0 V | |
+| IBIAS | in | 1 uA | bias reference, sunk |
+| VREF | in | VDD/2 | reference electrode and integrator reference |
+| ELEC | inout | 0 to VDD | electrode, high impedance when idle |
+| CLK | in | 1.8 V | 1 MHz |
+| EN | in | 1.8 V | a rising edge latches RANGE and calibrates; a falling edge finishes an owed phase, then idles |
+| CODE[3:0] | in | 1.8 V | amplitude, latched at each PH_CATH rising edge |
+| RANGE[1:0] | in | 1.8 V | full scale 60, 120 or 240 uA; RANGE 3 keeps the channel idle |
+| PH_CATH, PH_ANOD | in | 1.8 V | phase enables, cathodic first |
+| CAL_DONE | out | 1.8 V | calibration finished, channel armed |
+| TRIM[5:0] | out | 1.8 V | stored trim code |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| VDD = VDDS | 4.5 to 5.5 V |
+| VDD18 | 1.71 to 1.89 V |
+| temperature | 0 to 70 C |
+| supply order | either; EN must rise after both supplies are within range |
+| CLK | 1 MHz |
+| electrode | 10 kOhm to VREF; 5 kOhm on the 240 uA range |
+| phase width | 100 us in every specified row |
+| interphase gap | at least 2 us |
+| maximum phase width (phase timer) | 224 us at slow, 253 us at tt, 252 us at fast; 154 to 391 us at the crossings (doc/crossings.rst) |
+| glitch filter | pulses or gaps of 30 ns or less are ignored; 150 ns or more always pass |
+
+A phase held past the phase timer's maximum width is cut, so a hung host leaves at most
+240 uA x 391 us, 94 nC, on the electrode.
+
+## Electrical characteristics
+
+Limits are the specification's unless marked as the project's own. The mismatch run is
+16 fixed-seed samples at tt, each calibrated on its own.
+
+| parameter | condition | typical (tt) | worst (where) | limit | source |
+|---|---|---|---|---|---|
+| charge mismatch per pulse | code 15, 120 uA range, 2 us gap | 0.001 % | 0.023 % (slow) | 0.5 % | transistors, extracted cores |
+| charge mismatch, mismatch run | code 15 | | 0.157 % (sample) | 0.5 % | transistors, extracted cores |
+| charge mismatch | code 8 / code 4 | 0.004 / 0.015 % | 0.049 / 0.064 % (fast) | 1 % | transistors, extracted cores |
+| charge mismatch, mismatch run | code 8 / code 4 | | 0.283 / 0.202 % (sample) | 1 % | transistors, extracted cores |
+| charge mismatch, every code and range | each range calibrated at its code 15 | 0.082 % | 0.122 % (fast, code 1 of 60 uA) | 0.2 % (stretch) | model |
+| amplitude error | code 15, 120 uA range | 0.39 % | 0.55 % (fast), 1.63 % (sample) | 5 % | transistors, extracted cores |
+| amplitude error, every code and range | | 0.42 % | 0.61 % (fast) | 5 % (own) | model |
+| model against transistors | code-15 amplitude | 0.004 % | 0.014 % (fast) | 1 % | model and transistors |
+| DNL | 16 codes, both phases | 0.0003 LSB | 0.016 LSB (sample) | 0.25 LSB | transistors, extracted cores |
+| amplitude change with ELEC | 0.9 V to VDD - 0.9 V, code 15 | 0.021 % | 0.049 % (fast) | 1 % | transistors, extracted cores |
+| idle electrode leakage | 70 C, after a code-15 pulse, every idle state | 0.004 nA | 0.008 nA (fast) | 5 nA | transistors, extracted cores |
+| stray charge before calibration done | phase enables pulsed | 0.058 pC | 0.064 pC (fast) | 10 pC | transistors, extracted cores |
+| charge from a supply ramp | either order | 0.93 pC | 1.07 pC (fast) | 10 pC (own) | transistors, extracted cores |
+| electrode current, one supply up | | 0.02 nA | 0.36 nA (fast) | 5 nA (own) | transistors, extracted cores |
+| calibration time | enable to CAL_DONE | 258.5 us | 258.5 us | 300 us | transistors and RTL |
+| calibration time, one failed verification | | 294.9 us | | 300 us (own) | RTL |
+| supply current in calibration | IBIAS pin and VDD18, branches excluded | 29.7 uA | | 60 uA | transistors and RTL |
+| controller supply current | 1 MHz, tt, estimate | 3.8 uA | | | flow power report |
+| residual at the found trim | half step on, code 15 | 0.023 % | 0.044 % (slow) | 0.15 % (own) | transistors, extracted cores |
+| trim step | smallest / largest of 63 | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.15 / 0.3 % (own) | transistors, extracted cores |
+| trim span | TRIM 0 / TRIM 63 | -7.87 / 7.90 % | -7.86 / 7.88 % | -7.5 / 7.5 % (own) | transistors, extracted cores |
+| thin-oxide peak at pulse openings | code 15, 120 and 240 uA ranges | 1.30 V | 1.33 V (slow) | 1.95 V (own) | transistors, extracted cores |
+| gate-line loop phase margin | | 71.6 deg | 68.4 deg (fast) | 60 deg | transistors |
+| integrator phase margin | worse loop state | 69.0 deg | 68.8 deg (slow) | 60 deg | transistors |
+| comparator decision | 50 mV overdrive | 0.121 us | 0.130 us (fast) | 2 us (own) | transistors |
+| width-error difference of the phase paths | code 15 | 1.8 ns | 5.4 ns (slow) | 50 ns (own) | transistors and RTL |
+| power-on reset release | 1 ms VDD18 ramp | 1.25 V | 1.47 V (slow) | 1.65 V (own) | transistors |
+| controller setup / hold slack | routed, slow and fast, 5 % derate | | 5.11 / 0.157 ns | 0 ns | flow |
+
+The residual charge of the model over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0
+to 2 drawn with a fixed seed) is 32.2 nC at tt, 35.0 nC at slow and 39.2 nC at fast, a
+mean DC current of 3.2 to 3.9 nA.
+
+## Mismatch before trim
+
+Over the 16 samples at tt, the source-to-sink ratio at TRIM 32 with the half-step leg off
+lies between -0.34 % and +0.49 % at code 15, well inside the +-7.5 % trim span. The
+nominal ratio error at TRIM 32 is 0.13 to 0.14 % at the three corners and the crossings
+(trim bench), and the search finds TRIM 31 at all three corners.
+
+## Timing
+
+| event | time |
+|---|---|
+| EN rising to first search decision | 84.5 us |
+| one search or verification trial | 18 us |
+| EN rising to CAL_DONE | 258.5 us, 294.9 us with one failed verification |
+| repeated search after a second failed verification | CAL_DONE about 440 us after EN |
+| PH_CATH or PH_ANOD edge to its switch | the glitch filter's delay; the filter changes a width by at most 1.5 ns, and the width errors of the two phase paths differ by at most 5.4 ns |
+
+## Curves
+
+Amplitude and its error against code on the 120 uA range, for both phases, from the dnl
+bench at tt (transistors with the extracted cores, TRIM 32 with the half-step leg on, ELEC
+at VDD/2), drawn by scripts/plot_code.py:
+
+![amplitude against code](amplitude_code.png)
+
+The two cores as drawn in Magic (scripts/layout_png.py):
+
+![DAC core layout](dac_core_layout.png)
+
+![mirror core layout](mirror_core_layout.png)
+
+Not drawn yet: amplitude and mismatch against code for each range from the model beside
+the transistors, compliance (amplitude against electrode voltage), the trim transfer, and
+the residual charge over 10,000 pulses. The figures behind them are in the tables above.
