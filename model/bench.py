@@ -370,10 +370,12 @@ def model_sequence(parameters, vref, trims, codes, ranges):
     It runs in parts of CHUNK pulses, each from idle, because ngspice searches a pwl source
     from its start at every time point and a single run of 10,000 steps takes minutes."""
     residual = 0.0
+    trace = [(0, 0.0)]
     for first in range(0, len(codes), CHUNK):
         part = slice(first, first + CHUNK)
         residual += sequence_part(parameters, vref, trims, codes[part], ranges[part], first // CHUNK)
-    return residual
+        trace.append((min(first + CHUNK, len(codes)), residual))
+    return residual, trace
 
 
 def sequence_part(parameters, vref, trims, codes, ranges, number):
@@ -442,7 +444,7 @@ def main():
                 for key, result in sweep.items() if key[0] > 0}
     worst_key, worst_value = worst(mismatch)
     codes, ranges = pulse_sequence(PULSES, SEED)
-    residual = model_sequence(parameters, vref, trims, codes, ranges)
+    residual, trace = model_sequence(parameters, vref, trims, codes, ranges)
     expected = sum(mismatch_check(sweep, int(code), int(span)) for code, span in zip(codes, ranges))
     if abs(residual - expected) > 0.01 * abs(expected) + 1e-12:
         raise MeasureError(f"sequence residual {residual:.4g} C disagrees with its pulses' sum {expected:.4g} C")
@@ -479,6 +481,26 @@ def main():
                 figures[f"shift_{phase}_{edge}_r{span}_ns"] = parameters[f"shift_{phase}_{edge}_{span}"] * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    write_curves(sweep, mismatch, transistor, trace)
+
+
+# CURVES FOR THE DATASHEET
+
+def write_curves(sweep, mismatch, transistor, trace):
+    with open(os.path.join(RUN, "model_codes.csv"), "w") as handle:
+        handle.write("source,range,code,i_cath_ua,i_anod_ua,mismatch_pct\n")
+        for (code, span), result in sorted(sweep.items(), key=lambda item: (item[0][1], item[0][0])):
+            if code > 0:
+                handle.write(f"model,{span},{code},{abs(result['i_cath']) * 1e6:.6g},"
+                             f"{abs(result['i_anod']) * 1e6:.6g},{mismatch[(code, span)]:.6g}\n")
+        for (code, span), result in sorted(transistor.items(), key=lambda item: (item[0][1], item[0][0])):
+            handle.write(f"transistor,{span},{code},{abs(result['i_cath']) * 1e6:.6g},"
+                         f"{abs(result['i_anod']) * 1e6:.6g},"
+                         f"{mismatch_pct(result['q_cath'], result['q_anod']):.6g}\n")
+    with open(os.path.join(RUN, "model_residual.csv"), "w") as handle:
+        handle.write("pulses,residual_nc\n")
+        for count, charge in trace:
+            handle.write(f"{count},{charge * 1e9:.6g}\n")
 
 
 def mismatch_check(sweep, code, span):
