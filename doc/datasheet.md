@@ -153,6 +153,18 @@ The two cores as drawn in Magic (scripts/layout_png.py):
 
 ![mirror core layout](mirror_core_layout.png)
 
-Not drawn yet: amplitude and mismatch against code for each range from the model beside
-the transistors, compliance (amplitude against electrode voltage), the trim transfer, and
-the residual charge over 10,000 pulses. The figures behind them are in the tables above.
+Cathodic amplitude error and net charge against code for each range at tt, from the model
+(lines) and from transistor pulses with the extracted cores at codes 1, 3 and 15 (points),
+each range at the trim found for it, drawn by scripts/plot_model.py from the model bench of
+`signoff sim signoff/channel.toml model --corner tt --samples 0` on commit 5d0379f (the same
+figures as the clean-clone run of 821c4cc):
+
+![amplitude error and mismatch against code](model_codes.png)
+
+The residual charge of the same run over the 10,000-pulse sequence, summed part by part
+(each part of 1,000 pulses starts from idle):
+
+![residual charge over 10,000 pulses](model_residual.png)
+
+Not drawn yet: compliance (amplitude against electrode voltage) and the trim transfer. The
+figures behind them are in the tables above (headroom and trim benches).
