@@ -147,7 +147,7 @@ Own rows, for the plan's block budgets and the review's findings:
 | row | limit | bench | tt | slow | fast |
 |---|---|---|---|---|---|
 | thin-oxide peak at pulse openings, ranges 1 and 2 | <= 1.95 V | stress | 1.30 V | 1.33 V | 1.24 V |
-| charge error of a phase's first 38 us against its plateau, 240 uA range | <= 0.25 % | vcn_kick | 0.078 % | 0.055 % | 0.115 % |
+| charge error from 1 to 39 us after a phase opens, against its plateau, 240 uA range | <= 0.25 % | vcn_kick | 0.078 % | 0.055 % | 0.115 % |
 | residual at the found trim, half step on | <= 0.15 % | trim | 0.023 % | 0.044 % | 0.003 % |
 | smallest / largest trim step | >= 0.15 / <= 0.3 % | trim | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.246 / 0.261 % |
 | trim span, TRIM 0 / TRIM 63 | <= -7.5 / >= 7.5 % | trim | -7.87 / 7.90 % | -7.86 / 7.92 % | -7.87 / 7.88 % |
