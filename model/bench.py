@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (AFTER, BEFORE, MeasureError, edge_parameters, integral,  # noqa: E402
-                     mismatch_pct, pulse_charges, pulse_sequence, read_figures, read_table,
-                     trim_search, worst)
+                     mismatch_pct, pulse_charges, pulse_sequence, read_figures, read_logic,
+                     read_table, trim_search, worst)
 
 ROOT = os.getcwd()
 RUN = os.environ.get("SIGNOFF_DIR", "")
@@ -429,6 +429,9 @@ def main():
     tables = trim_table(parameters, vref)
     trims = [trim_search(lambda trim, table=table: table[trim] < 0) for table in tables]
 
+    # the controller itself on the same tables, with a seeded comparator offset and noise
+    logic = logic_calibration(tables, trims)
+
     # edge charges from transistor pulses at two codes of each range
     transistor = {}
     for span in range(3):
@@ -474,6 +477,8 @@ def main():
     }
     for span in range(3):
         figures[f"trim_r{span}"] = trims[span]
+    for name in ("failures", "unknown_outputs", "calibrations", "refused", "off_balance"):
+        figures[f"logic_{name}"] = logic[name]
     for span in range(3):
         for phase in ("cath", "anod"):
             for edge in ("open", "close"):
@@ -482,6 +487,31 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     write_curves(sweep, mismatch, transistor, trace)
+
+
+# CONTROLLER ON THE MODEL'S TRIM TABLES
+
+def logic_calibration(tables, trims):
+    path = os.path.join(RUN, "model_trim_table.txt")
+    with open(path, "w") as handle:
+        for span, table in enumerate(tables):
+            for trim, current in enumerate(table):
+                handle.write(f"{span} {trim} {current:.9e}\n")
+    program = os.path.join(RUN, "tb_model_calibration.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program,
+                            os.path.join(ROOT, "rtl", "controller.sv"),
+                            os.path.join(ROOT, "tests", "rtl", "tb_model_calibration.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"calibration bench does not build: {build.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", program, f"+table={path}", f"+seed={SEED}"]
+                            + [f"+trim{span}={trim}" for span, trim in enumerate(trims)],
+                            capture_output=True, text=True)
+    with open(os.path.join(RUN, "tb_model_calibration.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"calibration bench stopped with status {result.returncode}")
+    return read_logic(result.stdout)
 
 
 # CURVES FOR THE DATASHEET

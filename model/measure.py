@@ -182,6 +182,25 @@ def trim_search(sink_stronger):
         repeated = True
 
 
+# CONTROLLER AGAINST THE MODEL
+
+LOGIC_FIGURES = ("failures", "unknown_outputs", "calibrations", "refused", "off_balance",
+                 "trim_r0", "trim_r1", "trim_r2", "window_us")
+
+
+def read_logic(text):
+    """Figures of the controller's calibration bench; its FAIL lines must match its count."""
+    lines = text.splitlines()
+    if "bench complete" not in lines:
+        raise MeasureError("the calibration bench did not finish")
+    figures = read_figures("\n".join(lines[lines.index("bench complete"):]), LOGIC_FIGURES)
+    reported = sum(line.startswith("FAIL") for line in lines)
+    if reported != figures["failures"]:
+        raise MeasureError(f"the calibration bench printed {reported} FAIL lines and counted "
+                           f"{figures['failures']:.0f}")
+    return figures
+
+
 # PULSE SEQUENCE
 
 def pulse_sequence(count, seed):

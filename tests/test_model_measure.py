@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 from measure import (CHECK_SIGNS, MeasureError, edge_parameters, mismatch_pct,  # noqa: E402
-                     pulse_charges, pulse_sequence, read_figures, read_table, trim_search, worst)
+                     pulse_charges, pulse_sequence, read_figures, read_logic, read_table,
+                     trim_search, worst)
 
 US = 1e-6
 PC = 1e-12
@@ -178,3 +179,41 @@ def test_sequence_is_fixed_and_in_range():
     assert np.array_equal(codes, again)
     assert codes.min() == 1 and codes.max() == 15
     assert set(ranges) == {0, 1, 2}
+
+
+# CONTROLLER ON THE MODEL'S TABLES
+
+LOGIC_LOG = """FAIL at 1.000 us: range 0: trim 30 off the model's balance
+bench complete
+failures = 1
+unknown_outputs = 0
+calibrations = 27
+refused = 0
+off_balance = 1
+trim_r0 = 31
+trim_r1 = 32
+trim_r2 = 30
+window_us = 6.00
+"""
+
+
+def test_logic_log_is_read():
+    figures = read_logic(LOGIC_LOG)
+    assert figures["failures"] == 1 and figures["off_balance"] == 1
+    assert (figures["trim_r0"], figures["trim_r1"], figures["trim_r2"]) == (31, 32, 30)
+
+
+def test_logic_log_unfinished_or_short_fails():
+    with pytest.raises(MeasureError):
+        read_logic(LOGIC_LOG.replace("bench complete\n", ""))
+    with pytest.raises(MeasureError):
+        read_logic(LOGIC_LOG.replace("refused = 0\n", ""))
+    with pytest.raises(MeasureError):
+        read_logic(LOGIC_LOG.replace("calibrations = 27", "calibrations = x"))
+
+
+def test_logic_log_fail_lines_must_match_the_count():
+    with pytest.raises(MeasureError):
+        read_logic(LOGIC_LOG.replace("failures = 1", "failures = 0"))
+    with pytest.raises(MeasureError):
+        read_logic("FAIL at 2.000 us: another\n" + LOGIC_LOG)

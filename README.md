@@ -206,6 +206,18 @@ the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us
 | code 1, 60 uA range, model / transistors | | 0.082 / 0.126 % | 0.096 / 0.127 % | 0.122 / 0.160 % |
 | code 1, 240 uA range, model / transistors | | 0.047 / 0.033 % | 0.014 / 0.037 % | 0.115 / 0.047 % |
 
+The controller's own RTL is then checked against the model at the same corner
+(tests/rtl/tb_model_calibration.sv in Icarus). Its comparator answers from the model's
+source-minus-sink table of the range: the integrator ramps by that current over 5 pF from
+the end of each reset, and the comparator adds an offset drawn per calibration (sigma
+10 mV, generous against the comparator and integrator) and 2 mV rms of noise at each
+evaluation, from seed 1. Each range is calibrated once without offset or noise, where the
+trim must equal the model bench's own search, and eight times with the draws, where the
+trim must bracket the model's balance within the current that the offset and six sigma of
+noise stand for. A refused calibration or an unknown output after reset also fails the own
+row model_logic_calibration. The single-corner model runs of the commit that added it found
+0 failures in 27 calibrations at tt, slow and fast, all at trim 31.
+
 The worst mismatch is at code 1 of the 60 uA range at every corner, where the edge charges
 set it. The edge terms come from codes 15 and 3 and predict code 1 within 0.07 percentage
 points of the transistor runs.
@@ -303,9 +315,8 @@ to catch:
 ## Open items
 
 signoff/pending lists what is not met or not built, and CI prints it: the datasheet's
-remaining curves, the logic bench's comparator driven from the model, the trim-leg weights at the slow and fast
-corners (three attempts in doc/failures.rst), and the mirror core's trim steps under
-mismatch.
+remaining curves, the trim-leg weights at the slow and fast corners (three attempts in
+doc/failures.rst), and the mirror core's trim steps under mismatch.
 
 ## Running it
 

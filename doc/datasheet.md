@@ -105,6 +105,7 @@ Limits are the specification's unless marked as the project's own. The mismatch 
 | electrode current, one supply up | | 0.02 nA | 0.36 nA (fast) | 5 nA (own) | transistors, extracted cores |
 | calibration time | enable to CAL_DONE | 258.5 us | 258.5 us | 300 us | transistors and RTL |
 | calibration time, one failed verification | | 294.9 us | | 300 us (own) | RTL |
+| calibrations off the model's balance | 27 per corner, comparator offset and noise drawn | 0 | 0 (every corner) | 0 (own) | RTL on the model |
 | supply current in calibration | IBIAS pin and VDD18, branches excluded | 29.7 uA | | 60 uA | transistors and RTL |
 | controller supply current | 1 MHz, tt, estimate | 3.8 uA | | | flow power report |
 | residual at the found trim | half step on, code 15 | 0.023 % | 0.044 % (slow) | 0.15 % (own) | transistors, extracted cores |
