@@ -123,6 +123,13 @@ The residual charge of the model over 10,000 pulses at 1 kHz (codes 1 to 15 and 
 to 2 drawn with a fixed seed) is 32.2 nC at tt, 35.0 nC at slow and 39.2 nC at fast, a
 mean DC current of 3.2 to 3.9 nA.
 
+The controller's RTL was calibrated 27 times at each corner on the model's
+source-minus-sink table of every range, with a comparator offset drawn per calibration
+(sigma 10 mV) and 2 mV rms of noise, in the model bench runs at tt, slow and fast of commit
+9f490b7 (single-bench runs, before its clean-clone run). Every calibration was accepted,
+each clean one at the model's own search result (trim 31) and each noisy one on the
+model's balance.
+
 ## Mismatch before trim
 
 Over the 16 samples at tt, the source-to-sink ratio at TRIM 32 with the half-step leg off
