@@ -330,3 +330,67 @@ designed. That path ends about 440 us after EN, and the bench stopped 320 us aft
 the clean-clone run of 260c9b7 found no CAL_DONE in that case at slow and the four startup
 rows had no value there (tt and fast needed no repeat: CAL_DONE 258.5 us after EN). The
 first two power-up windows are now 300 us and the last runs 455 us.
+
+Trim steps under mismatch
+-------------------------
+
+With units of W = 4.4 um, L = 4 um the own row mirror_trim_step_mc (every step within 0.15 to
+0.3 % in 16 mismatch samples at tt) fails on the extracted core: 0.112 to 0.358 %, with
+samples 10 and 12 out, both on the step from 31 to 32. Scratch decks of the same extracted
+netlist at seeds 1 to 64 put 17 of 64 samples out, and gave the spread of each step by the bit
+that turns on (sigma in % of the input):
+
+- 31 to 32, T5 against 15 units and the fractional legs: 0.059 %
+- 15 to 16 and 47 to 48, against 7 units: 0.040 %
+- steps that turn T3 on, against 3 units: 0.032 %
+- steps that turn T2 on, against 1 unit: 0.016 %
+- steps that turn T1 or T0 on: 0.005 and 0.002 %
+
+The kit draws pfet_01v8 mismatch on the threshold alone, 5.86 mV um over sqrt(W L), which is
+1.40 mV for the unit. A deck of 200 separate units at 1.2 uA (the unit current at the
+120 uA feed) gave a current sigma of 1.48 %, so gm/Id is about 10.6 /V, and 15 units give
+sqrt(15) x 1.48 % x 1 % = 0.057 % on the major carry, as measured. The carries sit at 0.233 %
+nominal, 0.067 % below the upper limit. For all 16 samples to hold with 96 % odds, the major
+carry needs a sigma of about 0.024 %, so a unit's sigma must fall by 2.5 times, to about 0.6 %,
+or fewer units must take part in a carry.
+
+In strong inversion gm/Id scales with sqrt(W / (L I)), so with a threshold-only draw the
+current sigma scales with 1 / (L sqrt(I)) and hardly with W. Standalone decks at 1.2 uA gave
+1.48 % (W/L 4.4/4), 0.78 % (4.4/8 and 2.2/8), 0.74 % (8.8/8), 0.53 % (4.4/12) and 0.40 %
+(4.4/16). Three changes were tried, each on the schematic first (scratch netlists, 16 and 64
+samples at tt, fractional legs trimmed in W for their weights at 32 and 120 uA):
+
+1. Every unit four times larger at the same W/L (8.8/8 um), T1 one L = 16 um device, T0 and
+   the 1/8 legs stacks of two and four such devices. Steps 0.209 to 0.316 % in 16 samples, two
+   samples out on the step from 31 to 32, five of 64 out, carry sigma 0.027 %. The units also
+   cross into the kit's W > 7 um bin, and the stacked fractional legs drifted by 5 % between 32
+   and 120 uA. Not built.
+2. Every unit three times longer (4.4/12 um), so gm/Id falls to about 6.6 /V. The unit keeps
+   98 % of its current down to 0.39 V of VSD at 2.4 uA, inside the 0.45 V that the cascode bias
+   leaves it at full scale. The fractional legs were series stacks of unit-width devices: T1
+   two and T0 four of L = 12 um, the FINE and half-step legs five of L = 20 um (eight of
+   L = 12 um drifted by 4.4 % between 32 and 120 uA, narrower stacks by 6 to 13 %). On the
+   schematic the steps spread from 0.214 to 0.284 % in 16 samples and from 0.207 to 0.296 % in
+   64, carry sigma 0.020 %. It was drawn (49,197 um2 against 21,513 um2) and `signoff run
+   signoff/mirror_core.toml` passed DRC, LVS and the planted typo, with 0.210 to 0.284 % in
+   the 16 samples of the extracted core. The channel benches at tt (signoff sim, extracted
+   cores) held trim, legs (1.65 % against 1.94 %), headroom, untrimmed and pulse, but the
+   stress bench read 2.00 V against the 1.95 V of thin_oxide_stress (1.30 V before). At the
+   opening of the 240 uA phase, FEED carries three times the gate capacitance and slews for
+   about 0.1 us, while the diode and base drains fall together to 3.0 V and VCP dips by
+   0.3 V. The same scratch
+   stress deck with the schematic core gave 1.33, 1.52, 2.37 and 3.36 V for L = 4, 8, 10 and
+   12 um, and 5 pF or 20 pF from VCP to VDDS in the core only brought the extracted case to
+   1.93 and 1.90 V. Not kept.
+3. Units of 4.4/8 um (1.52 V in that stress deck) with the top two bits split into three
+   4-unit legs switched as a thermometer by their cascodes alone: one leg through two parallel
+   cascodes on CG_T4 and CG_T5, one on CG_T5, one through CG_T4 and CG_T5 in series. The TRIM
+   code and the core's ports stay as they are, and a carry then sets at most 7 units against
+   each other. On the schematic the steps spread from 0.198 to 0.297 % in 16 samples, one of 64
+   samples was out (0.319 %), and the carry sigma was 0.022 %. The T0 step also moved by
+   0.01 % with the state of T1, which was not explained. With 0.003 % left in 16 samples whose
+   draws change with every netlist, and the legs to be drawn anew, it was not built.
+
+The core is unchanged. The best figure is the second attempt's 0.210 to 0.284 % on the
+extracted core, which the opening transient rules out until FEED slews faster or the unit
+drains are held at the opening.

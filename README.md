@@ -283,9 +283,12 @@ at the channel's three corners), in the same clean-clone run of 821c4cc:
 DRC is the kit's KLayout deck and Magic's full rules. LVS catches both planted layout faults
 (a DAC unit drawn on another group's track, and a mirror base unit typed as a diode unit in the placement table).
 In the mirror every unit is its own device in the extracted netlist, with its own mismatch
-draw, and the spread of the binary steps under mismatch comes from the unit size. The
-8-unit T5 leg's own mismatch (about 0.06 % of the output, one sigma) lands on the major
-carry, and a segmented top leg would hold it. That row stays in signoff/pending.
+draw, and the spread of the binary steps under mismatch comes from the unit size. A unit's
+current varies by 1.48 % (one sigma at 1.2 uA, a standalone deck of 200 units), and the
+step from 31 to 32 sets 15 units against each other, about 0.059 % of the output (64 samples
+of the extracted core at tt). Longer units (4.4/12 um) met the row on the
+extracted core but broke the thin-oxide row at the pulse opening. That row stays in
+signoff/pending, and the three attempts are in doc/failures.rst.
 
 ## Planted faults
 
@@ -305,7 +308,7 @@ to catch:
 signoff/pending lists what is not met or not built, and CI prints it: the datasheet's
 remaining curves, the logic bench's comparator driven from the model, the trim-leg weights at the slow and fast
 corners (three attempts in doc/failures.rst), and the mirror core's trim steps under
-mismatch.
+mismatch (three attempts there as well).
 
 ## Running it
 
