@@ -119,9 +119,11 @@ XDUMP VDDS 0 VREF IBP_MIR DUMP dump_buffer
 .option itl1=500 itl2=500
 
 * LOADS
-* RLOAD is a short while ELEC is forced, and 5 kOhm to VREF for the 240 uA range.
+* RLOAD is a short while ELEC is forced, and 5 kOhm to VREF for the 240 uA range. The DC
+* sweeps set VELEC's dc value. Its pwl is the compliance ramp: VREF for 0.1 ms, down to 0 V,
+* then up to VDD at VDD/2 per ms.
 RLOAD ELEC ELEC_FORCE 1m
-VELEC ELEC_FORCE 0 dc {vdd/2}
+VELEC ELEC_FORCE 0 dc {vdd/2} pwl(0 {vdd/2} 0.1m {vdd/2} 0.6m 0 2.6m {vdd})
 VCALN CALN 0 {vdd/2}
 
 .control
@@ -143,6 +145,9 @@ set high_value = "$&high"
 set step_value = "$&step"
 let change = vector(2)
 let drop = vector(2)
+let elec_240 = vector(2)
+let vref_240 = vector(2)
+let load_240 = vector(2)
 let ok = 1
 
 * SINK PHASE, 120 UA
@@ -151,6 +156,7 @@ set last = $curplot
 setplot $keep
 let current = -{$last}.velec#branch
 let change[0] = 100 * (maximum(current) - minimum(current)) / mean(current)
+let sink_120 = current
 if length(current) < 17
   let ok = 0
 end
@@ -169,6 +175,7 @@ set last = $curplot
 setplot $keep
 let current = {$last}.velec#branch
 let change[1] = 100 * (maximum(current) - minimum(current)) / mean(current)
+let source_120 = current
 if length(current) < 17
   let ok = 0
 end
@@ -206,8 +213,11 @@ foreach switch s_cath anod
   set last = $curplot
   setplot $keep
   let into_load = abs({$last}.velec#branch)
+  let elec_240[phase] = {$last}.v(elec)
   destroy $last
   let drop[phase] = 100 * (1 - into_load / at_vref)
+  let vref_240[phase] = at_vref
+  let load_240[phase] = into_load
   if at_vref < 200e-6
     let ok = 0
   end
@@ -223,6 +233,85 @@ if ok > 0
 else
   echo "amplitude_change_pct = failed"
   echo "drop_240_pct = failed"
+end
+
+* COMPLIANCE RAMPS
+* Each ramp runs after the figures, so it cannot move them. In a transient the phase
+* switches follow their pwl, so the two that start with one get theirs rewritten for each
+* phase. The rising part of each ramp (0.6 to 2.6 ms) is kept at 20 us steps.
+alter rload 1m
+let curve_ok = 1
+foreach span 120 240
+  let level = 0
+  if $span = 240
+    let level = vl
+  end
+  alter vsel_c0 dc = level
+  alter vsel_c1 dc = level
+  alter vsel_c2 dc = level
+  alter vsel_c3 dc = level
+  foreach side 0 1
+    if $side = 0
+      set phase_name = sink
+      alter vanod dc = 0
+      alter vanod_b dc = vd
+      alter @vanod_b[pwl] = [ 0 0 1e-8 $vdd_value ]
+      alter vs_cath dc = vd
+      alter vs_cath_b dc = 0
+      alter @vs_cath[pwl] = [ 0 0 1e-8 $vdd_value ]
+      let sign = -1
+    else
+      set phase_name = source
+      alter vs_cath dc = 0
+      alter vs_cath_b dc = vd
+      alter @vs_cath[pwl] = [ 0 0 1e-8 0 ]
+      alter vanod dc = vd
+      alter vanod_b dc = 0
+      alter @vanod_b[pwl] = [ 0 0 1e-8 0 ]
+      let sign = 1
+    end
+    tran 20u 2.6m 0 2u
+    set last = $curplot
+    linearize
+    set ramp = $curplot
+    setplot $keep
+    let ramp_points = length({$ramp}.time)
+    if ramp_points = 131
+      let {$phase_name}_{$span}_ramp = sign * {$ramp}.velec#branch[30,130]
+      let elec_ramp = {$ramp}.v(elec)[30,130]
+    else
+      let curve_ok = 0
+    end
+    destroy $ramp
+    destroy $last
+  end
+end
+
+* TABLES
+* Each ramp must agree with the DC points at VREF (index 50 of the ramp, 8 of the sweep),
+* which shows that it is slow enough.
+if ok > 0 & curve_ok > 0 & length(sink_120) = 17 & length(source_120) = 17
+  let agree = vector(4)
+  let agree[0] = sink_120_ramp[50] / sink_120[8] - 1
+  let agree[1] = source_120_ramp[50] / source_120[8] - 1
+  let agree[2] = sink_240_ramp[50] / vref_240[0] - 1
+  let agree[3] = source_240_ramp[50] / vref_240[1] - 1
+  if maximum(abs(agree)) < 5e-4
+    set wr_singlescale
+    set wr_vecnames
+    let elec_120 = low + step * vector(17)
+    setscale elec_120
+    wrdata headroom_120.txt sink_120 source_120
+    let phase_240 = vector(2)
+    setscale phase_240
+    wrdata headroom_240.txt elec_240 vref_240 load_240
+    setscale elec_ramp
+    wrdata compliance.txt sink_120_ramp source_120_ramp sink_240_ramp source_240_ramp
+  else
+    echo "compliance ramp off the DC points by $&agree, no tables written"
+  end
+else
+  echo "a sweep or ramp failed, no tables written"
 end
 .endc
 

@@ -313,6 +313,17 @@ if ok > 0
   echo "residual_pct = $&residual"
   let residual_abs = abs(residual)
   echo "residual_abs_pct = $&residual_abs"
+
+  * TRANSFER TABLE
+  let trim = vector(64)
+  let ratio_error_pct = 100 * (ratio - 1)
+  let sink_ua = 1e6 * sink
+  let search_result = 0 * ratio
+  let search_result[found] = 1
+  set wr_singlescale
+  set wr_vecnames
+  setscale trim
+  wrdata trim.txt ratio_error_pct sink_ua search_result
 else
   echo "untrimmed_code15_pct = failed"
   echo "untrimmed_code8_pct = failed"
