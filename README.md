@@ -302,8 +302,8 @@ to catch:
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it: the datasheet's
-remaining curves, the logic bench's comparator driven from the model, the trim-leg weights at the slow and fast
+signoff/pending lists what is not met or not built, and CI prints it: the logic bench's
+comparator driven from the model, the trim-leg weights at the slow and fast
 corners (three attempts in doc/failures.rst), and the mirror core's trim steps under
 mismatch.
 
@@ -328,7 +328,7 @@ crossings, outside CI.
 The project needs ngspice 45 with d_cosim and Icarus Verilog, xschem, the sky130A PDK
 under `PDK_ROOT`, Magic for the layout, OpenVAF for the model, Yosys, OpenROAD and
 OpenROAD-flow-scripts (`FLOW_HOME`, default /opt/orfs/flow) for the controller's flow,
-Python 3 with numpy, scipy, pytest and matplotlib (for the plot), the klayout Python module
+Python 3 with numpy, scipy, pytest and matplotlib (for the plots), the klayout Python module
 for the layout pictures, and
 `signoff`, the machine's sign-off command, which judges every row of
 signoff/channel.limits.toml and the project's own rows over the corners and mismatch

@@ -166,5 +166,39 @@ The residual charge of the same run over the 10,000-pulse sequence, summed part 
 
 ![residual charge over 10,000 pulses](model_residual.png)
 
-Not drawn yet: compliance (amplitude against electrode voltage) and the trim transfer. The
-figures behind them are in the tables above (headroom and trim benches).
+### Compliance
+
+Amplitude at code 15 against the electrode voltage, for both phases on the 120 uA and
+240 uA ranges, at tt, slow and fast. The curves come from the headroom bench
+(`signoff sim signoff/channel.toml headroom --corner tt --samples 0`, then slow and fast,
+each into its own folder) on commit 3a11a8c, simulated with the extracted DAC and mirror
+cores and the other blocks from their schematics. The lines are a transient ramp of ELEC
+from 0 V to VDD in 2 ms with the phase switch held closed. The points are the DC sweeps
+(0.9 V to VDD - 0.9 V, 120 uA range) and operating points (VDD/2 and 5 kOhm to VREF,
+240 uA range) that the headroom row and the 240 uA drop are taken from, and the ramp
+agrees with them within 0.002 %. The plot is drawn by scripts/plot_compliance.py:
+
+![amplitude against electrode voltage](compliance.png)
+
+On both ranges and at all three corners, the amplitude stays within 0.1 % of its value
+at VDD/2 from 0.75 V to VDD - 0.75 V, and within 1 % from 0.5 V to VDD - 0.45 V (the
+ramp is sampled about every 0.05 V). The sink runs out of headroom near VSS and the
+source near VDD.
+
+### Trim transfer
+
+Source-to-sink ratio error against TRIM at code 15 of the 120 uA range with the half-step
+leg off, at tt, slow and fast. The curves come from the trim bench
+(`signoff sim signoff/channel.toml trim --corner tt --samples 0`, then slow and fast) on
+commit 3a11a8c, simulated with the extracted cores and the other blocks from their
+schematics. The star marks the code that the search rule picks, the largest TRIM at which
+the sink still reads stronger, which is 31 at every corner. The lower panel gives each
+step with the limits of the project's own rows (0.15 and 0.3 %). The plot is drawn by
+scripts/plot_trim.py:
+
+![ratio error and step against TRIM](trim_transfer.png)
+
+Every fourth step, where the fractional legs T0 and T1 hand over to a unit leg, differs
+from the others. It is the smallest step at tt and slow (0.236 and 0.219 %) and the
+largest at fast (0.261 %), because the weight of the fractional legs drifts with the
+corner (the trim-leg weights row, still open).
