@@ -114,9 +114,12 @@ The datasheet (doc/datasheet.md) collects the operating conditions and the elect
 characteristics with the source of each figure.
 
 The figures below come from `signoff run signoff/channel.toml` in the clean-clone `.ci/run`
-of commit 821c4cc (exit 0 after 2,633 s on 8 cores with an empty HOME; 120 measurement tests
-passed; SIGNOFF OPEN with 56 of 57 spec items met, the trim-leg weights open in
-signoff/pending; all three planted faults of the channel caught). The DAC core and
+of commit 86b236c (exit 0 after 2,891 s on 8 cores with an empty HOME; 126 measurement tests
+passed; SIGNOFF OPEN with 57 of 58 spec items met, the trim-leg weights open in
+signoff/pending; all three planted faults of the channel caught; dac_core SIGNOFF PASS;
+mirror_core SIGNOFF OPEN on its own mismatch row, also in signoff/pending). Its row
+figures equal those of the earlier clean-clone run of d24067a row for row (the two
+report.json files compared), with model_logic_calibration added. The DAC core and
 the mirror core are simulated from their extracted layouts (Magic, wiring capacitance,
 parallel units merged) in every bench that holds them: pulse, dnl, headroom, leakage,
 startup, trim, legs, stress, vcn_kick and untrimmed. The other leaves are simulated from
@@ -195,7 +198,7 @@ compliance, and cathodic-first pulses at codes 15 and 3 of each range for the ed
 It applies the controller's search to the model's code-15 table of each range, then runs
 the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us phases,
 2 us gap) and over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0 to 2 drawn with seed
-1). The figures below come from the model bench of the same clean-clone run of 821c4cc.
+1). The figures below come from the model bench of the same clean-clone run of 86b236c.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -205,6 +208,7 @@ the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us
 | residual charge after 10,000 pulses, mean DC current | | 32.2 nC, 3.2 nA | 35.0 nC, 3.5 nA | 39.2 nC, 3.9 nA |
 | code 1, 60 uA range, model / transistors | | 0.082 / 0.126 % | 0.096 / 0.127 % | 0.122 / 0.160 % |
 | code 1, 240 uA range, model / transistors | | 0.047 / 0.033 % | 0.014 / 0.037 % | 0.115 / 0.047 % |
+| controller calibrations off the model's balance, of 27 (own row) | 0 | 0 | 0 | 0 |
 
 The controller's own RTL is then checked against the model at the same corner
 (tests/rtl/tb_model_calibration.sv in Icarus). Its comparator answers from the model's
@@ -215,8 +219,7 @@ evaluation, from seed 1. Each range is calibrated once without offset or noise, 
 trim must equal the model bench's own search, and eight times with the draws, where the
 trim must bracket the model's balance within the current that the offset and six sigma of
 noise stand for. A refused calibration or an unknown output after reset also fails the own
-row model_logic_calibration. The single-corner model runs of the commit that added it found
-0 failures in 27 calibrations at tt, slow and fast, all at trim 31.
+row model_logic_calibration. Every range found trim 31 at every corner.
 
 The worst mismatch is at code 1 of the 60 uA range at every corner, where the edge charges
 set it. The edge terms come from codes 15 and 3 and predict code 1 within 0.07 percentage
@@ -233,7 +236,7 @@ OpenRCX rules and with a 5 % early and late derate. CLK (1 MHz) and both phase e
 clocks, the enables at a 25 ns half period, the shortest pulse or gap that the glitch
 filter passes. The three clocks are asynchronous to each other: every crossing is held to
 20 ns and only the hold checks between clocks are removed. The figures come from the flow
-bench of the same clean-clone run of 821c4cc, from the routed layout with extracted
+bench of the same clean-clone run of 86b236c, from the routed layout with extracted
 parasitics.
 
 | figure | value |
@@ -284,7 +287,7 @@ and the thick-oxide cascodes sit above the buses in their own well and ring, ins
 ring on VSS.
 
 Both cores are signed off on their own (signoff/dac_core.toml and signoff/mirror_core.toml,
-at the channel's three corners), in the same clean-clone run of 821c4cc:
+at the channel's three corners), in the same clean-clone run of 86b236c:
 
 | cell | area | wiring capacitance | DRC, LVS | row | result |
 |---|---|---|---|---|---|

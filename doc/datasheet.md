@@ -7,7 +7,7 @@ cathodic sink so that both phases of every pulse carry the same charge, because 
 into the electrode causes gas and pH change in tissue.
 
 Unless stated otherwise, every figure below comes from the clean-clone `.ci/run` of commit
-821c4cc (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
+86b236c (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
 are simulated from their extracted layouts, the other analog blocks from their schematics
 with junction areas and estimated wire loads, and the controller is co-simulated from its
 RTL. Model figures come from the Verilog-A model in the same run, and controller figures
@@ -125,10 +125,9 @@ mean DC current of 3.2 to 3.9 nA.
 
 The controller's RTL was calibrated 27 times at each corner on the model's
 source-minus-sink table of every range, with a comparator offset drawn per calibration
-(sigma 10 mV) and 2 mV rms of noise, in the model bench runs at tt, slow and fast of commit
-9f490b7 (single-bench runs, before its clean-clone run). Every calibration was accepted,
-each clean one at the model's own search result (trim 31) and each noisy one on the
-model's balance.
+(sigma 10 mV) and 2 mV rms of noise, in the model bench of the same run. Every
+calibration was accepted, each clean one at the model's own search result (trim 31) and
+each noisy one on the model's balance.
 
 ## Mismatch before trim
 
@@ -165,7 +164,7 @@ Cathodic amplitude error and net charge against code for each range at tt, from 
 (lines) and from transistor pulses with the extracted cores at codes 1, 3 and 15 (points),
 each range at the trim found for it, drawn by scripts/plot_model.py from the model bench of
 `signoff sim signoff/channel.toml model --corner tt --samples 0` on commit 5d0379f (the same
-figures as the clean-clone run of 821c4cc):
+figures as the clean-clone run of 86b236c):
 
 ![amplitude error and mismatch against code](model_codes.png)
 
