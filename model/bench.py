@@ -498,7 +498,8 @@ def logic_calibration(tables, trims):
             for trim, current in enumerate(table):
                 handle.write(f"{span} {trim} {current:.9e}\n")
     program = os.path.join(RUN, "tb_model_calibration.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", program,
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "tests", "rtl"),
+                            "-o", program,
                             os.path.join(ROOT, "rtl", "controller.sv"),
                             os.path.join(ROOT, "tests", "rtl", "tb_model_calibration.sv")],
                            capture_output=True, text=True)

@@ -6,7 +6,7 @@ build=build/tb
 mkdir -p "$build"
 rm -f "$build/tb_controller.vvp" "$build/tb_controller.log"
 
-if ! iverilog -g2012 -Wall -o "$build/tb_controller.vvp" rtl/*.sv tests/rtl/tb_controller.sv >&2; then
+if ! iverilog -g2012 -Wall -I tests/rtl -o "$build/tb_controller.vvp" rtl/*.sv tests/rtl/tb_controller.sv >&2; then
     echo "logic bench: build failed" >&2
     exit 1
 fi

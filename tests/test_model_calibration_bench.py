@@ -23,7 +23,8 @@ def balance_table(shift):
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
     path = str(tmp_path_factory.mktemp("bench") / "tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", path, os.path.join(ROOT, "rtl", "controller.sv"),
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "tests", "rtl"), "-o", path,
+                    os.path.join(ROOT, "rtl", "controller.sv"),
                     os.path.join(ROOT, "tests", "rtl", "tb_model_calibration.sv")], check=True)
     return path
 
@@ -59,3 +60,11 @@ def test_a_short_table_fails(program, tmp_path):
     table = balance_table((0.0, 0.0, 0.0))
     figures = run(program, tmp_path, table, [31, 31, 31], lines=150)
     assert figures["failures"] >= 1
+
+
+def test_a_balance_on_a_step_passes_either_side(program, tmp_path):
+    table = balance_table((-0.4996, -0.4996, -0.4996))
+    trims = [trim_search(lambda trim, values=values: values[trim] < 0) for values in table]
+    assert trims == [31, 31, 31]
+    figures = run(program, tmp_path, table, trims)
+    assert figures["failures"] == 0 and figures["window_us"] == 14

@@ -5,7 +5,7 @@ module tb_model_calibration;
 
     localparam real PERIOD = 1000.0;
     localparam real CINT = 5.0e-12;          // integrator capacitor, F
-    localparam real OFFSET_SIGMA = 10.0e-3;  // V at the comparator input, integrator offset included
+    localparam real OFFSET_SIGMA = 10.0e-3;  // V at the comparator input
     localparam real NOISE_SIGMA = 2.0e-3;    // V rms, a fresh draw at each comparator evaluation
     localparam int  SEEDED_RUNS = 8;         // calibrations of each range with offset and noise
 
@@ -21,23 +21,7 @@ module tb_model_calibration;
     logic       cut_cath = 1'b0;
     logic       cut_anod = 1'b0;
 
-    // DUT
-    logic       cal_done;
-    logic [5:0] trim;
-    logic [3:0] sel_a, sel_b, sel_c;
-    logic       s_cath, s_cal, f_on, m_on, anod, m_cal, half, int_rst, bias_on, cal_on;
-
-    controller dut (
-        .clk(clk), .por_n(por_n), .en(en), .code(code), .rng(rng),
-        .ph_cath(ph_cath), .ph_anod(ph_anod), .comp(comp),
-        .cut_cath(cut_cath), .cut_anod(cut_anod),
-        .cal_done(cal_done), .trim(trim), .sel_a(sel_a), .sel_b(sel_b), .sel_c(sel_c),
-        .s_cath(s_cath), .s_cal(s_cal), .f_on(f_on), .m_on(m_on), .anod(anod),
-        .m_cal(m_cal), .half(half), .int_rst(int_rst), .bias_on(bias_on), .cal_on(cal_on)
-    );
-
-    wire [41:0] outputs = {cal_done, trim, sel_a, sel_b, sel_c, s_cath, s_cal, f_on, m_on,
-                           anod, m_cal, half, int_rst, bias_on, cal_on};
+`include "controller_dut.svh"
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -108,10 +92,18 @@ module tb_model_calibration;
     realtime reset_fall = 0.0;
     realtime window_min = 1.0e9;
 
-    always @(negedge int_rst) reset_fall = $realtime;
+    logic [5:0] trial_trim;
 
+    always @(negedge int_rst) begin
+        reset_fall = $realtime;
+        trial_trim = trim;
+    end
+
+    // The shortest search or verification window; the end-code trials are shorter but their
+    // signs are never near the balance.
     always @(posedge int_rst)
-        if (cal_on === 1'b1 && $realtime - reset_fall < window_min) window_min = $realtime - reset_fall;
+        if (cal_on === 1'b1 && trial_trim != 6'd0 && trial_trim != 6'd63 && $realtime - reset_fall < window_min)
+            window_min = $realtime - reset_fall;
 
     always begin
         #50;

@@ -214,11 +214,13 @@ The controller's own RTL is then checked against the model at the same corner
 (tests/rtl/tb_model_calibration.sv in Icarus). Its comparator answers from the model's
 source-minus-sink table of the range: the integrator ramps by that current over 5 pF from
 the end of each reset, and the comparator adds an offset drawn per calibration (sigma
-10 mV, generous against the comparator and integrator) and 2 mV rms of noise at each
-evaluation, from seed 1. Each range is calibrated once without offset or noise, where the
-trim must equal the model bench's own search, and eight times with the draws, where the
-trim must bracket the model's balance within the current that the offset and six sigma of
-noise stand for. A refused calibration or an unknown output after reset also fails the own
+10 mV) and 2 mV rms of noise at each evaluation, from seed 1. The offset is a chosen
+draw, not a simulated one: the integrator's offset is 1.5 mV (one sigma, the
+calibration_node_isolated row), and the comparator's random offset is not simulated. Each
+range is calibrated once without offset or noise, where the trim must equal the model
+bench's own search, and eight times with the draws, where the trim must bracket the
+model's balance within the current that the offset and six sigma of noise stand for over
+the shortest search window (14 us, less two clock cycles for the synchroniser). A refused calibration or an unknown output after reset also fails the own
 row model_logic_calibration. Every range found trim 31 at every corner.
 
 The worst mismatch is at code 1 of the 60 uA range at every corner, where the edge charges

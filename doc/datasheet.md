@@ -125,7 +125,8 @@ mean DC current of 3.2 to 3.9 nA.
 
 The controller's RTL was calibrated 27 times at each corner on the model's
 source-minus-sink table of every range, with a comparator offset drawn per calibration
-(sigma 10 mV) and 2 mV rms of noise, in the model bench of the same run. Every
+(sigma 10 mV, a chosen draw, since the comparator's random offset is not simulated) and
+2 mV rms of noise, in the model bench of the same run. Every
 calibration was accepted, each clean one at the model's own search result (trim 31) and
 each noisy one on the model's balance.
 
