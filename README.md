@@ -114,7 +114,7 @@ The datasheet (doc/datasheet.md) collects the operating conditions and the elect
 characteristics with the source of each figure.
 
 The figures below come from `signoff run signoff/channel.toml` in the clean-clone `.ci/run`
-of commit 86b236c (exit 0 after 2,891 s on 8 cores with an empty HOME; 126 measurement tests
+of commit 388e749 (exit 0 after 3,119 s on 8 cores with an empty HOME; 127 measurement tests
 passed; SIGNOFF OPEN with 57 of 58 spec items met, the trim-leg weights open in
 signoff/pending; all three planted faults of the channel caught; dac_core SIGNOFF PASS;
 mirror_core SIGNOFF OPEN on its own mismatch row, also in signoff/pending). Its row
@@ -198,7 +198,7 @@ compliance, and cathodic-first pulses at codes 15 and 3 of each range for the ed
 It applies the controller's search to the model's code-15 table of each range, then runs
 the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us phases,
 2 us gap) and over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0 to 2 drawn with seed
-1). The figures below come from the model bench of the same clean-clone run of 86b236c.
+1). The figures below come from the model bench of the same clean-clone run of 388e749.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -238,7 +238,7 @@ OpenRCX rules and with a 5 % early and late derate. CLK (1 MHz) and both phase e
 clocks, the enables at a 25 ns half period, the shortest pulse or gap that the glitch
 filter passes. The three clocks are asynchronous to each other: every crossing is held to
 20 ns and only the hold checks between clocks are removed. The figures come from the flow
-bench of the same clean-clone run of 86b236c, from the routed layout with extracted
+bench of the same clean-clone run of 388e749, from the routed layout with extracted
 parasitics.
 
 | figure | value |
@@ -289,7 +289,7 @@ and the thick-oxide cascodes sit above the buses in their own well and ring, ins
 ring on VSS.
 
 Both cores are signed off on their own (signoff/dac_core.toml and signoff/mirror_core.toml,
-at the channel's three corners), in the same clean-clone run of 86b236c:
+at the channel's three corners), in the same clean-clone run of 388e749:
 
 | cell | area | wiring capacitance | DRC, LVS | row | result |
 |---|---|---|---|---|---|

@@ -7,7 +7,7 @@ cathodic sink so that both phases of every pulse carry the same charge, because 
 into the electrode causes gas and pH change in tissue.
 
 Unless stated otherwise, every figure below comes from the clean-clone `.ci/run` of commit
-86b236c (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
+388e749 (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
 are simulated from their extracted layouts, the other analog blocks from their schematics
 with junction areas and estimated wire loads, and the controller is co-simulated from its
 RTL. Model figures come from the Verilog-A model in the same run, and controller figures
@@ -165,7 +165,7 @@ Cathodic amplitude error and net charge against code for each range at tt, from 
 (lines) and from transistor pulses with the extracted cores at codes 1, 3 and 15 (points),
 each range at the trim found for it, drawn by scripts/plot_model.py from the model bench of
 `signoff sim signoff/channel.toml model --corner tt --samples 0` on commit 5d0379f (the same
-figures as the clean-clone run of 86b236c):
+figures as the clean-clone run of 388e749):
 
 ![amplitude error and mismatch against code](model_codes.png)
 
