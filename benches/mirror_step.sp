@@ -19,10 +19,13 @@ VCG1 CG_T1 0 {vdd}
 VCG0 CG_T0 0 {vdd}
 VCGHALF CG_HALF 0 {vdd}
 
+* DRAIN PARKING OFF
+VBIAS_ON BIAS_ON 0 {vdd}
+
 * OUTPUT HELD AT THE REFERENCE
 VOUT OUT 0 {vdd/2}
 
-XCORE VDDS 0 FEED VCP CG_T5 CG_T4 CG_T3 CG_T2 CG_T1 CG_T0 CG_HALF OUT mirror_core
+XCORE VDDS 0 FEED VCP CG_T5 CG_T4 CG_T3 CG_T2 CG_T1 CG_T0 CG_HALF OUT BIAS_ON mirror_core
 .nodeset v(FEED)={vdd-1.1}
 
 .control

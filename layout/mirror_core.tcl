@@ -387,9 +387,55 @@ if {[catch {
     hwire metal3 [lindex $out_x 0] [lindex $out_x end] $out_y 0.6
     hwire metal3 [lindex $vcp_x 0] [lindex $vcp_x end] $vcp_y 0.6
 
+    # DRAIN PARKING
+    # A drain on a bus drops in a free column gap (17 to 22), because the array's tracks end on
+    # the buses everywhere else. The four others drop onto their jog lines.
+    set park [device pfet_g5v0d10v5 park 0.42 0.5 1]
+    set bias_y 113.5
+    set bias_x {}
+
+    # name drain-x target
+    set parks {
+        park_diode 96.97 2
+        park_base 102.37 3
+        park_t5 107.77 4
+        park_t4 113.17 5
+        park_t3 118.57 6
+        park_t2 123.97 7
+        park_fine 126.67 FINE_D
+        park_t1 129.37 T1_D
+        park_t0 132.07 T0_D
+        park_half 134.77 HALF_D
+    }
+    foreach {name drain target} $parks {
+        set llx [expr {$drain - 1.515}]
+        place $park $name $llx $cascode_lly
+        set mid [expr {$gate_base + 0.21}]
+        set top [expr {$gate_base + 0.42}]
+        vwire metal1 [strip $llx 0.5 0] 84.0 $gate_base 0.23
+        hwire metal1 [strip $llx 0.5 1] $drain $mid 0.26
+        via1 $drain $mid
+        if {[dict exists $jog_y $target]} {
+            set y [dict get $jog_y $target]
+        } else {
+            set y [expr {$bus_y0 + $bus_pitch * $target}]
+        }
+        vwire metal2 $drain $mid $y 0.26
+        via2 $drain $y
+
+        set gate_x [expr {$llx + 0.72}]
+        set gate_y [expr {$top + 0.58}]
+        vwire metal1 $gate_x [expr {$top + 0.45}] $gate_y 0.36
+        via1 $gate_x $gate_y
+        vwire metal2 $gate_x $gate_y $bias_y 0.26
+        via2 $gate_x $bias_y
+        lappend bias_x $gate_x
+    }
+    hwire metal3 [lindex $bias_x 0] [lindex $bias_x end] $bias_y 0.4
+
     # HIGH-VOLTAGE WELL AND RING
-    rect nwell 7.085 83.585 92.415 110.415
-    ring mv 7.5 84.0 92.0 110.0
+    rect nwell 7.085 83.585 137.415 110.415
+    ring mv 7.5 84.0 137.0 110.0
     via1 75.37 84.0
     vwire metal2 75.37 84.0 $bus_y0 0.26
     via2 75.37 $bus_y0
@@ -406,6 +452,8 @@ if {[catch {
     label OUT c metal3
     at 20 [expr {$vcp_y - 0.3}] 22 [expr {$vcp_y + 0.3}]
     label VCP c metal3
+    at 100 [expr {$bias_y - 0.2}] 102 [expr {$bias_y + 0.2}]
+    label BIAS_ON c metal3
     at 0 116.855 2 117.145
     label VSS c metal1
 

@@ -10,7 +10,7 @@ DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "mirror_step.sp"
 # cascode gate is more than 0.8 V below VDDS.
 STAND_IN = """
 .param vdd=5
-.subckt mirror_core VDDS VSS FEED VCP CG_T5 CG_T4 CG_T3 CG_T2 CG_T1 CG_T0 CG_HALF OUT
+.subckt mirror_core VDDS VSS FEED VCP CG_T5 CG_T4 CG_T3 CG_T2 CG_T1 CG_T0 CG_HALF OUT BIAS_ON
 RFEED VDDS FEED 10k
 BOUT VDDS OUT I = {scale} * 120u * (0.92125 + 0.0025 * ({t5} * ((v(vdds) - v(cg_t5)) > 0.8 ? 1 : 0)
 + + 16 * ((v(vdds) - v(cg_t4)) > 0.8 ? 1 : 0) + 8 * ((v(vdds) - v(cg_t3)) > 0.8 ? 1 : 0)
