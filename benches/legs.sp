@@ -10,6 +10,7 @@ IFEED FEED 0 dc 120u
 IBP IBP 0 dc 1u
 
 * CONTROLS
+VBIAS_ON BIAS_ON 0 {vdd}
 VM_ON M_ON 0 {vdd}
 VM_ON_B M_ON_B 0 0
 VANOD ANOD 0 {vdd}
@@ -36,7 +37,7 @@ VOUT ELEC 0 {vdd/2}
 VCALN CALN 0 {vdd/2}
 VDUMP DUMP 0 {vdd/2}
 
-XMIR VDDS 0 FEED IBP M_ON M_ON_B ANOD ANOD_B M_CAL M_CAL_B T0 T0_B T1 T1_B T2 T2_B T3 T3_B T4 T4_B T5 T5_B HALF HALF_B ELEC CALN DUMP source_mirror
+XMIR VDDS 0 FEED IBP M_ON M_ON_B ANOD ANOD_B M_CAL M_CAL_B T0 T0_B T1 T1_B T2 T2_B T3 T3_B T4 T4_B T5 T5_B HALF HALF_B ELEC CALN DUMP BIAS_ON source_mirror
 .nodeset v(FEED)={vdd-1.2}
 
 .control

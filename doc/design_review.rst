@@ -342,3 +342,21 @@ Review of the changed plan
        channel stays idle until EN is toggled.
      - logic bench held-phase cases with CLK stopped
 
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the bias down the keep-alive pulled FEED to VSS, 4.5 to 5.5 V across the
+       thin-oxide mirror units.
+     - device breakdown
+     - Keep-alive only with the bias up. FEED and the unit drains parked at VDDS.
+     - idle_stress bench (thin_oxide_idle)

@@ -394,3 +394,42 @@ samples at tt, fractional legs trimmed in W for their weights at 32 and 120 uA):
 The core is unchanged. The best figure is the second attempt's 0.210 to 0.284 % on the
 extracted core, which the opening transient rules out until FEED slews faster or the unit
 drains are held at the opening.
+
+The drain park devices added later (below) shifted the kit's per-device draws, because Magic
+lists them among the old devices, and the same 16 samples now read 0.132 to 0.401 % with four
+samples out. With the park devices moved to the end of the same sample decks, every sample
+matched the earlier figures within 2e-6 %, so the devices themselves change no step.
+
+Thin-oxide mirror overstressed while the bias is down
+-----------------------------------------------------
+
+The keep-alive stack on FEED was enabled by M_ON_B alone. It was meant for the armed state,
+where the bias holds VCP and the diode cascode conducts, but it also ran whenever the
+controller held BIAS_ON low: before the first EN, in IDLE, in LOCKED and with RANGE 3. VCP
+then floats toward VDDS, the diode cascode passes nothing, and the stack pulled FEED to VSS,
+so all 207 thin-oxide mirror units had the whole supply from gate to source. The stress bench
+missed it because it raises the bias at time zero.
+
+The idle_stress bench (whole channel, controller co-simulated, both cores extracted) holds
+every state that keeps the bias down: power-up with EN low in both supply orders, EN high
+with RANGE 3, IDLE after EN falls in a calibration, and LOCKED after a search refused with
+VDD down, with VDD returning while locked. Before the repair its thin-oxide peak was 4.99 /
+4.50 / 5.46 V (tt / slow / fast, single-bench runs of cace7e6 with the bench added).
+
+Parking FEED alone was not enough. With the keep-alive gated by BIAS_ON and FEED parked at
+VDDS, but the core's drain park devices held off, the bench read 1.87 / 1.66 / 2.08 V, the
+drain of the off T0 unit lagging VDDS at the end of the 10 us supply ramp with EN low. The
+long-leg drains carry more wiring capacitance to VSS than to VDDS, and an off unit and an off
+cascode leak too little to lift them. The repair holds every node:
+
+- the keep-alive's lowest device is gated by BIAS_ON, so it runs only while the bias is up;
+- MPARK in source_mirror parks FEED at VDDS while BIAS_ON is low;
+- ten minimum-size thick-oxide PMOS in mirror_core park the ten outer unit drains at VDDS
+  while BIAS_ON is low; the two middle nodes of the stacked legs sit between devices whose
+  other ends are both parked.
+
+The idle_stress peak is now 0.96 / 0.93 / 1.02 V, taken at the EN fall that ends a
+calibration, where the FINE drain still has its working drop. The pulse-opening stress, idle
+leakage, trim, legs, headroom, DNL and untrimmed figures are unchanged at the three corners
+(single-bench runs of the repaired tree), and the planted fault mirror_vcp_parked still
+reads 5.0 V at tt.

@@ -27,6 +27,7 @@ C {devices/ipin.sym} -700 200 0 0 {name=p21 lab=T5}
 C {devices/ipin.sym} -700 230 0 0 {name=p22 lab=T5_B}
 C {devices/ipin.sym} -700 260 0 0 {name=p23 lab=HALF}
 C {devices/ipin.sym} -700 290 0 0 {name=p24 lab=HALF_B}
+C {devices/ipin.sym} -700 320 0 0 {name=p28 lab=BIAS_ON}
 C {devices/iopin.sym} 1200 330 1 0 {name=p25 lab=ELEC}
 C {devices/iopin.sym} 1400 330 1 0 {name=p26 lab=CALN}
 T {CASCODE BIAS} -440 -120 0 0 0.4 0.4 {}
@@ -50,7 +51,9 @@ C {devices/iopin.sym} -380 170 1 0 {name=p4 lab=IBP}
 T {KEEP-ALIVE} -240 -120 0 0 0.4 0.4 {}
 T {VCP stays biased and a few uA keep the mirror conducting while it is off, so at a
 pulse opening no unit sees more than its working Vsg and Vsd, and the idle output can
-be steered into DUMP without pulling the unit drains down through the cascodes.} -240 80 0 0 0.2 0.2 {}
+be steered into DUMP without pulling the unit drains down through the cascodes.
+The keep-alive runs only while the bias is up. With the bias down VCP and the diode
+cascode hold nothing, so FEED is parked at VDDS (MPARK) and the core parks its drains.} -240 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l12 lab=FEED}
 N -180 200 -180 230 {lab=FEED}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 260 0 0 {name=MKEEP1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -64,13 +67,23 @@ N -180 340 -160 340 {lab=VSS}
 C {devices/lab_pin.sym} -160 340 0 1 {name=l14 lab=VSS}
 N -180 370 -180 390 {lab=KEEP2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 420 0 0 {name=MKEEP3 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -220 420 0 0 {name=l15 lab=M_ON_B}
+C {devices/lab_pin.sym} -220 420 0 0 {name=l15 lab=BIAS_ON}
 N -180 420 -160 420 {lab=VSS}
 C {devices/lab_pin.sym} -160 420 0 1 {name=l16 lab=VSS}
 N -180 450 -180 480 {lab=VSS}
 C {devices/lab_pin.sym} -180 480 0 0 {name=l17 lab=VSS}
 T {three L 20 in series: 1 to 5 uA over
 corners with the gates at VDDS} -140 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -60 260 0 0 {name=MPARK W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {about 150 uA on: FEED reaches VDDS
+well inside a microsecond} 0 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 260 0 0 {name=l18 lab=BIAS_ON}
+N -40 260 -20 260 {lab=VDDS}
+C {devices/lab_pin.sym} -20 260 0 1 {name=l19 lab=VDDS}
+N -40 230 -40 210 {lab=VDDS}
+C {devices/lab_pin.sym} -40 210 0 1 {name=l10 lab=VDDS}
+N -40 290 -40 310 {lab=FEED}
+C {devices/lab_pin.sym} -40 310 0 0 {name=l101 lab=FEED}
 T {TRIM-LEG CASCODE SWITCHES} 0 -480 0 0 0.4 0.4 {}
 T {An on leg gets VCP on its cascode gate, an off leg is parked at VDDS.} 0 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MT5_ON W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -185,6 +198,7 @@ C {devices/lab_pin.sym} 660 240 0 0 {name=l87 lab=CG_T2}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l88 lab=CG_T1}
 C {devices/lab_pin.sym} 660 280 0 0 {name=l89 lab=CG_T0}
 C {devices/lab_pin.sym} 660 300 0 0 {name=l90 lab=CG_HALF}
+C {devices/lab_pin.sym} 660 320 0 0 {name=l100 lab=BIAS_ON}
 T {OUTPUT SWITCHES} 1160 120 0 0 0.4 0.4 {}
 N 940 200 1200 200 {lab=OUT}
 N 1200 200 1400 200 {lab=OUT}
@@ -287,3 +301,6 @@ C {devices/lab_pin.sym} 460 950 0 0 {name=lc41 lab=VSS}
 C {devices/capa.sym} 560 920 0 0 {name=CW_HALF_B m=1 value=30f}
 C {devices/lab_pin.sym} 560 890 0 0 {name=lc42 lab=HALF_B}
 C {devices/lab_pin.sym} 560 950 0 0 {name=lc43 lab=VSS}
+C {devices/capa.sym} 660 920 0 0 {name=CW_BIAS_ON m=1 value=30f}
+C {devices/lab_pin.sym} 660 890 0 0 {name=lc44 lab=BIAS_ON}
+C {devices/lab_pin.sym} 660 950 0 0 {name=lc45 lab=VSS}

@@ -38,6 +38,7 @@ B 5 -140.5 377.5 -135.5 382.5 {name=HALF_B dir=in}
 B 5 135.5 77.5 140.5 82.5 {name=ELEC dir=inout}
 B 5 135.5 97.5 140.5 102.5 {name=CALN dir=inout}
 B 5 135.5 117.5 140.5 122.5 {name=DUMP dir=inout}
+B 5 135.5 137.5 140.5 142.5 {name=BIAS_ON dir=in}
 L 4 118 0 138 0 {}
 T {VDDS} 113 -6 0 1 0.15 0.15 {}
 L 4 118 20 138 20 {}
@@ -94,3 +95,5 @@ L 4 118 120 138 120 {}
 T {DUMP} 113 114 0 1 0.15 0.15 {}
 T {@symname} -113 405 0 0 0.2 0.2 {}
 T {@name} -113 -40 0 0 0.2 0.2 {}
+L 4 118 140 138 140 {}
+T {BIAS_ON} 113 134 0 1 0.15 0.15 {}
