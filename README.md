@@ -40,7 +40,10 @@ S carries no current and an on-chip buffer holds its switch node near VREF; from
 the cathodic phase to the end of the pulse S keeps conducting from VDD. The mirror's
 output is steered into the buffer's node whenever neither the anodic nor the calibration
 switch is closed, and a keep-alive current of a few uA holds the mirror conducting while it
-is off, so its cascodes never pull the unit drains down. The leg cascode gates are driven
+is off, so its cascodes never pull the unit drains down. While the controller holds the
+bias down (before the first EN, in IDLE and LOCKED, and with RANGE 3) the keep-alive is off,
+and thick-oxide devices park FEED and every outer unit drain of the mirror at VDDS, so no
+thin-oxide unit sees the supply. The leg cascode gates are driven
 by a source follower from a replica of the VCN diode, and a thin-oxide dummy on the gate
 line for each leg takes back the channel charge of the units it switches, so a pulse
 opening barely moves the DAC's bias.
@@ -66,8 +69,8 @@ opening barely moves the DAC's bias.
 | dac_core | xschem/dac_core.sch | S and F unit arrays (4 uA units, 1, 2, 4, 8 per bit in legs A, B and C) with their cascodes, reference unit |
 | dac_select | xschem/dac_select.sch | leg select: passes VCN to a leg's cascode gates or holds them at VSS |
 | sink_dac | xschem/sink_dac.sch | dac_core, 12 leg selects, gate-line amplifier, cascode bias and a source follower driving the leg cascode gates from it, a gate-line dummy for each leg, limiters, cathodic, calibration and feed switches, sink precharge switch, gap steering of S from VDD |
-| mirror_core | xschem/mirror_core.sch | PMOS mirror: diode, base output, fixed 1/8 leg, trim legs and half-step leg with their cascodes |
-| source_mirror | xschem/source_mirror.sch | mirror_core, trim-leg cascode switches, cascode bias, keep-alive current, anodic, calibration and steering switches |
+| mirror_core | xschem/mirror_core.sch | PMOS mirror: diode, base output, fixed 1/8 leg, trim legs and half-step leg with their cascodes, drain park devices |
+| source_mirror | xschem/source_mirror.sch | mirror_core, trim-leg cascode switches, cascode bias, keep-alive current, FEED park, anodic, calibration and steering switches |
 | dump_buffer | xschem/dump_buffer.sch | unity buffer holding the precharge node near VREF |
 | integrator | xschem/integrator.sch | two-stage Miller op-amp, 5 pF MIM Cint, reset switch |
 | comparator | xschem/comparator.sch | two-stage open-loop comparator, 1.8 V output stage |
@@ -286,7 +289,8 @@ stubs, and the tracks end on metal3 buses above the array. The long fractional l
 two rows below the array, each row symmetric about the array's centre line. One n-well holds
 all thin-oxide devices, with an n-tap ring and n-tap lines through every fourth column gap,
 and the thick-oxide cascodes sit above the buses in their own well and ring, inside a p-tap
-ring on VSS.
+ring on VSS. The ten drain park devices continue the cascode row to the right, each
+dropping to its bus in a free column gap or onto its leg's jog line.
 
 Both cores are signed off on their own (signoff/dac_core.toml and signoff/mirror_core.toml,
 at the channel's three corners), in the same clean-clone run of 388e749:
