@@ -139,7 +139,7 @@ is given.
 | charge mismatch, code 4 | <= 1 % | pulse | 0.015 % | 0.018 % | 0.064 % | 0.005 to 0.202 % |
 | amplitude error, code 15 | <= 5 % | pulse | 0.39 % | 0.27 % | 0.55 % | 0.06 to 1.63 % (own row) |
 | calibration time | <= 300 us | pulse | 258.5 us | 258.5 us | 258.5 us | |
-| supply current in calibration | <= 60 uA | pulse | 29.7 uA | | | |
+| supply current in calibration, VDD and VDD18 | <= 60 uA | pulse | 29.7 uA | | | |
 | DNL, 16 codes, both phases | <= 0.25 LSB | dnl | 0.0003 | 0.0003 | 0.0002 | 0.003 to 0.016 |
 | amplitude change, ELEC 0.9 V to VDD - 0.9 V | <= 1 % | headroom | 0.021 % | 0.017 % | 0.049 % | |
 | idle electrode leakage, 70 C, after a code-15 pulse | <= 5 nA | leakage | 0.004 nA | 0.004 nA | 0.008 nA | |
@@ -152,7 +152,7 @@ Own rows, for the plan's block budgets and the review's findings:
 
 | row | limit | bench | tt | slow | fast |
 |---|---|---|---|---|---|
-| thin-oxide peak at pulse openings, ranges 1 and 2 | <= 1.95 V | stress | 1.30 V | 1.33 V | 1.24 V |
+| thin-oxide peak of the mirror and DAC units at pulse openings, ranges 1 and 2 | <= 1.95 V | stress | 1.30 V | 1.33 V | 1.24 V |
 | charge error from 1 to 39 us after a phase opens, against its plateau, 240 uA range | <= 0.25 % | vcn_kick | 0.078 % | 0.055 % | 0.115 % |
 | residual at the found trim, half step on | <= 0.15 % | trim | 0.023 % | 0.044 % | 0.003 % |
 | smallest / largest trim step | >= 0.15 / <= 0.3 % | trim | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.246 / 0.261 % |

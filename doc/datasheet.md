@@ -106,12 +106,12 @@ Limits are the specification's unless marked as the project's own. The mismatch 
 | calibration time | enable to CAL_DONE | 258.5 us | 258.5 us | 300 us | transistors and RTL |
 | calibration time, one failed verification | | 294.9 us | | 300 us (own) | RTL |
 | calibrations off the model's balance | 27 per corner, comparator offset and noise drawn | 0 | 0 (every corner) | 0 (own) | RTL on the model |
-| supply current in calibration | IBIAS pin and VDD18, branches excluded | 29.7 uA | | 60 uA | transistors and RTL |
+| supply current in calibration | VDD and VDD18; VDDS, with the two code-15 branches, the precharge buffer and the mirror bias, not counted | 29.7 uA | | 60 uA | transistors and RTL |
 | controller supply current | 1 MHz, tt, estimate | 3.8 uA | | | flow power report |
 | residual at the found trim | half step on, code 15 | 0.023 % | 0.044 % (slow) | 0.15 % (own) | transistors, extracted cores |
 | trim step | smallest / largest of 63 | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.15 / 0.3 % (own) | transistors, extracted cores |
 | trim span | TRIM 0 / TRIM 63 | -7.87 / 7.90 % | -7.86 / 7.88 % | -7.5 / 7.5 % (own) | transistors, extracted cores |
-| thin-oxide peak at pulse openings | code 15, 120 and 240 uA ranges | 1.30 V | 1.33 V (slow) | 1.95 V (own) | transistors, extracted cores |
+| thin-oxide peak of the mirror and DAC units at pulse openings | code 15, 120 and 240 uA ranges | 1.30 V | 1.33 V (slow) | 1.95 V (own) | transistors, extracted cores |
 | gate-line loop phase margin | | 71.6 deg | 68.4 deg (fast) | 60 deg | transistors |
 | integrator phase margin | worse loop state | 69.0 deg | 68.8 deg (slow) | 60 deg | transistors |
 | comparator decision | 50 mV overdrive | 0.121 us | 0.130 us (fast) | 2 us (own) | transistors |
