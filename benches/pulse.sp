@@ -7,6 +7,11 @@
 
 .param tr=10n
 
+* KLU takes this bench's 19 runs (three corners, 16 samples) about 30 % faster than the
+* default sparse solver (7.4 against 10.3 minutes at tt alone). The startup, leakage and
+* idle_stress benches keep the default: with KLU they took up to three times as long.
+.option klu
+
 * SUPPLIES
 Vvdd VDD 0 PWL(0 0 5u {vdd})
 Vvdds VDDS 0 PWL(0 0 5u {vdd})

@@ -433,3 +433,23 @@ calibration, where the FINE drain still has its working drop. The pulse-opening 
 leakage, trim, legs, headroom, DNL and untrimmed figures are unchanged at the three corners
 (single-bench runs of the repaired tree), and the planted fault mirror_vcp_parked still
 reads 5.0 V at tt.
+
+CI past its time limit
+----------------------
+
+The landing run with the idle_stress bench did not finish within the CI limit of 7,200 s,
+though a clean-clone run of the same tree on an otherwise idle 8-core machine took 3,289 s.
+The whole-channel spec runs set the time: the pulse bench's 19 runs (three corners and 16
+samples, 10 to 13 minutes each on eight busy cores) go first, because signoff starts runs in
+the order of the rows, and the startup bench, whose row comes later, began 28 minutes in
+and ran 19 minutes a corner, ending the spec check at 48 minutes. A machine twice as slow
+takes the run past the limit.
+
+The pulse bench now uses ngspice's KLU solver: 7.4 instead of 10.3 minutes at tt alone,
+and 8 to 10 minutes a run on eight busy cores. Its figures move only by the time steps
+that the two solvers take: at tt by at most 0.016 % of phase charge (code 8, 0.001 against
+0.017 %), against a limit of 1 %. KLU for every channel run was tried and dropped: the
+startup bench gained little (18 against 19 minutes a corner), while idle_stress went from
+about 3.5 to more than 13 minutes a corner and leakage at fast from 7 to more than 19, and
+the first 100 us of idle_stress at tt took 6 % more time points and 65 % more Newton
+iterations with KLU.
