@@ -7,6 +7,10 @@
 
 .param tr=10n
 
+* KLU: 14 minutes at tt on a partly loaded machine, against 21 to 24 minutes a corner with
+* the default sparse solver in a clean-clone run; the figures at tt agree to four digits.
+.option klu
+
 * SUPPLY SEQUENCES
 * 0 us: VDD18 first, VDD 50 us later, then EN. 420 us: VDD first, VDD18 60 us later, then
 * EN. 840 us: VDD18, then EN, and VDD only between the first and second trial decisions of

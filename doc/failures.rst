@@ -445,11 +445,12 @@ the order of the rows, and the startup bench, whose row comes later, began 28 mi
 and ran 19 minutes a corner, ending the spec check at 48 minutes. A machine twice as slow
 takes the run past the limit.
 
-The pulse bench now uses ngspice's KLU solver: 7.4 instead of 10.3 minutes at tt alone,
-and 8 to 10 minutes a run on eight busy cores. Its figures move only by the time steps
-that the two solvers take: at tt by at most 0.016 % of phase charge (code 8, 0.001 against
-0.017 %), against a limit of 1 %. KLU for every channel run was tried and dropped: the
-startup bench gained little (18 against 19 minutes a corner), while idle_stress went from
-about 3.5 to more than 13 minutes a corner and leakage at fast from 7 to more than 19, and
-the first 100 us of idle_stress at tt took 6 % more time points and 65 % more Newton
-iterations with KLU.
+The pulse and startup benches now use ngspice's KLU solver. The pulse bench at tt takes 7.4
+instead of 10.3 minutes alone, and 8 to 10 minutes a run on eight busy cores; its figures
+move only by the time steps that the two solvers take, at tt by at most 0.016 % of phase
+charge (code 8, 0.001 against 0.017 %), against a limit of 1 %. The startup bench at tt
+took 14 minutes on a partly loaded machine, against 21 to 24 minutes a corner with the
+default solver in the next clean-clone run, and its figures at tt agree to four digits.
+KLU for every channel run was tried and dropped: idle_stress went from about 3.5 to more
+than 13 minutes a corner and leakage at fast from 7 to more than 19, and the first 100 us
+of idle_stress at tt took 6 % more time points and 65 % more Newton iterations with KLU.
