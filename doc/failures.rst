@@ -428,8 +428,9 @@ cascode leak too little to lift them. The repair holds every node:
   while BIAS_ON is low; the two middle nodes of the stacked legs sit between devices whose
   other ends are both parked.
 
-The idle_stress peak is now 0.96 / 0.93 / 1.02 V, taken at the EN fall that ends a
-calibration, where the FINE drain still has its working drop. The pulse-opening stress, idle
+The idle_stress peak is now 0.96 / 0.93 / 1.02 V (clean-clone run of d08ed45), taken as EN
+falls in a calibration, where the unit drains still have their working drops (the FINE
+drain at tt and slow, T5 at fast). The pulse-opening stress, idle
 leakage, trim, legs, headroom, DNL and untrimmed figures are unchanged at the three corners
 (single-bench runs of the repaired tree), and the planted fault mirror_vcp_parked still
 reads 5.0 V at tt.
@@ -446,11 +447,17 @@ and ran 19 minutes a corner, ending the spec check at 48 minutes. A machine twic
 takes the run past the limit.
 
 The pulse and startup benches now use ngspice's KLU solver. The pulse bench at tt takes 7.4
-instead of 10.3 minutes alone, and 8 to 10 minutes a run on eight busy cores; its figures
-move only by the time steps that the two solvers take, at tt by at most 0.016 % of phase
-charge (code 8, 0.001 against 0.017 %), against a limit of 1 %. The startup bench at tt
-took 14 minutes on a partly loaded machine, against 21 to 24 minutes a corner with the
-default solver in the next clean-clone run, and its figures at tt agree to four digits.
-KLU for every channel run was tried and dropped: idle_stress went from about 3.5 to more
-than 13 minutes a corner and leakage at fast from 7 to more than 19, and the first 100 us
-of idle_stress at tt took 6 % more time points and 65 % more Newton iterations with KLU.
+instead of 10.3 minutes alone, and 8 to 10 minutes a run on eight busy cores. Its figures
+move only by the time steps that the two solvers take (clean-clone runs of 5a0f2bb and
+2733e1b): the charge mismatch by at most 0.016 % of phase charge (code 8 at tt, 0.001
+against 0.017 %, limit 1 %), the edge charges by up to 2.2 pC (slow), and the width-error
+difference of the two phase paths by 6.3 ns (fast, 5.5 against 11.8 ns, limit 50 ns). The
+startup bench took 13.5 to 14.6 minutes a corner in the clean-clone run of d08ed45, against
+21 to 24 with the default solver in that of 2733e1b; its stray charges moved by less than
+0.0001 pC, and every other figure of the two runs is the same. KLU for every channel run
+was tried and dropped: idle_stress went from about 3.5 to more than 13 minutes a corner and
+leakage at fast from 7 to more than 19, and the first 100 us of idle_stress at tt took 6 %
+more time points and 65 % more Newton iterations with KLU.
+
+The clean-clone run of d08ed45 took 2,620 s, its spec check 2,251 s, against 3,289 and
+2,906 s before; the startup runs still end the spec check, starting 22 minutes in.

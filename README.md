@@ -117,33 +117,32 @@ The datasheet (doc/datasheet.md) collects the operating conditions and the elect
 characteristics with the source of each figure.
 
 The figures below come from `signoff run signoff/channel.toml` in the clean-clone `.ci/run`
-of commit 388e749 (exit 0 after 3,119 s on 8 cores with an empty HOME; 127 measurement tests
-passed; SIGNOFF OPEN with 57 of 58 spec items met, the trim-leg weights open in
+of commit d08ed45 (exit 0 after 2,620 s on 8 cores with an empty HOME; 139 measurement tests
+passed; SIGNOFF OPEN with 58 of 59 spec items met, the trim-leg weights open in
 signoff/pending; all three planted faults of the channel caught; dac_core SIGNOFF PASS;
-mirror_core SIGNOFF OPEN on its own mismatch row, also in signoff/pending). Its row
-figures equal those of the earlier clean-clone run of d24067a row for row (the two
-report.json files compared), with model_logic_calibration added. The DAC core and
-the mirror core are simulated from their extracted layouts (Magic, wiring capacitance,
-parallel units merged) in every bench that holds them: pulse, dnl, headroom, leakage,
-startup, trim, legs, stress, vcn_kick and untrimmed. The other leaves are simulated from
-their schematics with junction areas and estimated wire loads, and the controller is
-co-simulated in ngspice through d_cosim. signoff marks these rows "met on the schematic"
-because some blocks of each bench are not drawn, and its notes name the blocks that were
-simulated without layout. For mismatch rows the range over the 16 fixed-seed samples at tt
+mirror_core SIGNOFF OPEN on its own mismatch row, also in signoff/pending). The DAC core
+and the mirror core are simulated from their extracted layouts (Magic, wiring
+capacitance, parallel units merged) in every bench that holds them: pulse, dnl, headroom,
+leakage, startup, idle_stress, trim, legs, stress, vcn_kick and untrimmed. The pulse and
+startup benches use ngspice's KLU solver, the others its default sparse solver. The other
+leaves are simulated from their schematics with junction areas and estimated wire loads,
+and the controller is co-simulated in ngspice through d_cosim. signoff marks these rows
+"met on the schematic" because some blocks of each bench are not drawn, and its notes name
+the blocks that were simulated without layout. For mismatch rows the range over the 16 fixed-seed samples at tt
 is given.
 
 | row | limit | bench | tt | slow | fast | mismatch (16, tt) |
 |---|---|---|---|---|---|---|
-| charge mismatch, code 15, 120 uA range (2 us gap) | <= 0.5 % | pulse | 0.001 % | 0.023 % | 0.020 % | 0.008 to 0.157 % |
-| charge mismatch, code 8 | <= 1 % | pulse | 0.004 % | 0.007 % | 0.049 % | 0.007 to 0.283 % |
-| charge mismatch, code 4 | <= 1 % | pulse | 0.015 % | 0.018 % | 0.064 % | 0.005 to 0.202 % |
-| amplitude error, code 15 | <= 5 % | pulse | 0.39 % | 0.27 % | 0.55 % | 0.06 to 1.63 % (own row) |
+| charge mismatch, code 15, 120 uA range (2 us gap) | <= 0.5 % | pulse | 0.002 % | 0.017 % | 0.031 % | 0.0002 to 0.118 % |
+| charge mismatch, code 8 | <= 1 % | pulse | 0.017 % | 0.006 % | 0.038 % | 0.002 to 0.139 % |
+| charge mismatch, code 4 | <= 1 % | pulse | 0.012 % | 0.030 % | 0.052 % | 0.002 to 0.270 % |
+| amplitude error, code 15 | <= 5 % | pulse | 0.39 % | 0.27 % | 0.55 % | 0.01 to 1.60 % (own row) |
 | calibration time | <= 300 us | pulse | 258.5 us | 258.5 us | 258.5 us | |
 | supply current in calibration, VDD and VDD18 | <= 60 uA | pulse | 29.7 uA | | | |
-| DNL, 16 codes, both phases | <= 0.25 LSB | dnl | 0.0003 | 0.0003 | 0.0002 | 0.003 to 0.016 |
-| amplitude change, ELEC 0.9 V to VDD - 0.9 V | <= 1 % | headroom | 0.021 % | 0.017 % | 0.049 % | |
+| DNL, 16 codes, both phases | <= 0.25 LSB | dnl | 0.0003 | 0.0003 | 0.0002 | 0.003 to 0.015 |
+| amplitude change, ELEC 0.9 V to VDD - 0.9 V | <= 1 % | headroom | 0.021 % | 0.017 % | 0.048 % | |
 | idle electrode leakage, 70 C, after a code-15 pulse | <= 5 nA | leakage | 0.004 nA | 0.004 nA | 0.008 nA | |
-| stray charge to calibration done | <= 10 pC | startup | 0.058 pC | 0.061 pC | 0.064 pC | |
+| stray charge to calibration done | <= 10 pC | startup | 0.059 pC | 0.061 pC | 0.064 pC | |
 | gate-line loop phase margin | >= 60 deg | reference | 71.6 | 71.9 | 68.4 | |
 | integrator phase margin, worse loop state | >= 60 deg | integrator | 69.0 | 68.8 | 69.0 | |
 | logic bench failures, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | |
@@ -153,28 +152,29 @@ Own rows, for the plan's block budgets and the review's findings:
 | row | limit | bench | tt | slow | fast |
 |---|---|---|---|---|---|
 | thin-oxide peak of the mirror and DAC units at pulse openings, ranges 1 and 2 | <= 1.95 V | stress | 1.30 V | 1.33 V | 1.24 V |
-| charge error from 1 to 39 us after a phase opens, against its plateau, 240 uA range | <= 0.25 % | vcn_kick | 0.078 % | 0.055 % | 0.115 % |
+| thin-oxide peak of the mirror and DAC units with the bias down: power-up with EN low in either supply order, supply ramps included, RANGE 3, IDLE, LOCKED | <= 1.95 V | idle_stress | 0.96 V | 0.93 V | 1.02 V |
+| charge error from 1 to 39 us after a phase opens, against its plateau, 240 uA range | <= 0.25 % | vcn_kick | 0.078 % | 0.054 % | 0.115 % |
 | residual at the found trim, half step on | <= 0.15 % | trim | 0.023 % | 0.044 % | 0.003 % |
 | smallest / largest trim step | >= 0.15 / <= 0.3 % | trim | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.246 / 0.261 % |
 | trim span, TRIM 0 / TRIM 63 | <= -7.5 / >= 7.5 % | trim | -7.87 / 7.90 % | -7.86 / 7.92 % | -7.87 / 7.88 % |
 | trim-leg weights at codes 4 and 15 | <= 2 % | legs | 1.94 % | 4.3 % (missed) | 6.2 % (missed) |
 | ratio shift with CALN 4.5 mV off VREF | <= 0.05 % | untrimmed | 3e-6 % | 5e-6 % | 5e-6 % |
-| mismatch before trim, code 15, 16 samples | inside +-7.5 % | untrimmed | -0.34 to +0.49 % | | |
-| width-error difference of the two phase paths | <= 50 ns | pulse | 1.8 ns | 5.4 ns | 0.9 ns |
+| mismatch before trim, code 15, 16 samples | inside +-7.5 % | untrimmed | -0.18 to +0.51 % | | |
+| width-error difference of the two phase paths | <= 50 ns | pulse | 0.6 ns | 0.1 ns | 11.8 ns |
 | level-shifter skew, OUT / OUT_B | <= 50 ns | level_shifter | 4.4 / 11.0 ns | 5.2 / 13.6 ns | 4.0 / 9.0 ns |
 | comparator decision, 50 mV | <= 2 us | comparator | 0.121 us | 0.110 us | 0.130 us |
-| electrode current, one supply alone | <= 5 nA | startup | 0.02 nA | 0.0005 nA | 0.36 nA |
+| electrode current, one supply alone | <= 5 nA | startup | 0.017 nA | 0.0008 nA | 0.54 nA |
 | charge from the first supply ramp | <= 10 pC | startup | 0.93 pC | 0.84 pC | 1.07 pC |
 | trim spread over the three power-up cases | <= 1 LSB | startup | 0 | 0 | 0 |
 | maximum phase width (phase timer), false cuts | 150 to 500 us, 0 | phase_timer | 253 us, 0 | 224 us, 0 | 252 us, 0 |
 | glitches passed, width error of the filter | 0, <= 5 ns | deglitch | 0, 1.5 ns | 0, 1.5 ns | 0, 0.9 ns |
-| power-on reset release, margin over the flop level | <= 1.65 V, >= 0.1 V | por | 1.25 V, 0.75 V | 1.47 V, 0.79 V | 1.11 V, 0.76 V |
+| power-on reset release, margin over the flop level | <= 1.65 V, >= 0.1 V | por | 1.25 V, 0.75 V | 1.47 V, 0.79 V | 1.10 V, 0.76 V |
 | noise comparator accepted (per 64 enables), square / stuck | <= 1, 0 / 0 | logic | 0.6, 0 / 0 | | |
 | calibration with one failed verification | <= 300 us | logic | 294.9 us | | |
 
 Other figures of the same run: trim code found 31 at every corner; edge charge of the
-cathodic / anodic phase at code 15 (2 us gap) 1.40 / -0.77 pC at tt, 0.74 / -0.70 pC at
-slow and 3.94 / 0.95 pC at fast. In the power-up case with EN before VDD the slow corner
+cathodic / anodic phase at code 15 (2 us gap) 1.64 / -0.67 pC at tt, 3.76 / 1.65 pC at
+slow and 3.94 / -0.37 pC at fast. In the power-up case with EN before VDD the slow corner
 repeats its search (doc/failures.rst) and still finds code 31.
 
 The crossings of the specification's ranges (fast and hot at 4.5 V, passives against
@@ -201,16 +201,16 @@ compliance, and cathodic-first pulses at codes 15 and 3 of each range for the ed
 It applies the controller's search to the model's code-15 table of each range, then runs
 the model over every code and range (10 kOhm, 5 kOhm on the 240 uA range, 100 us phases,
 2 us gap) and over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0 to 2 drawn with seed
-1). The figures below come from the model bench of the same clean-clone run of 388e749.
+1). The figures below come from the model bench of the same clean-clone run of d08ed45.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
 | code-15 amplitude, model against transistors | <= 1 % | 0.004 % | 0.005 % | 0.014 % |
-| worst mismatch over every code and range (stretch) | <= 0.2 % | 0.082 % | 0.096 % | 0.122 % |
+| worst mismatch over every code and range (stretch) | <= 0.2 % | 0.082 % | 0.094 % | 0.122 % |
 | worst amplitude error over every code and range (own row) | <= 5 % | 0.42 % | 0.29 % | 0.61 % |
-| residual charge after 10,000 pulses, mean DC current | | 32.2 nC, 3.2 nA | 35.0 nC, 3.5 nA | 39.2 nC, 3.9 nA |
-| code 1, 60 uA range, model / transistors | | 0.082 / 0.126 % | 0.096 / 0.127 % | 0.122 / 0.160 % |
-| code 1, 240 uA range, model / transistors | | 0.047 / 0.033 % | 0.014 / 0.037 % | 0.115 / 0.047 % |
+| residual charge after 10,000 pulses, mean DC current | | 32.1 nC, 3.2 nA | 34.9 nC, 3.5 nA | 39.1 nC, 3.9 nA |
+| code 1, 60 uA range, model / transistors | | 0.082 / 0.126 % | 0.094 / 0.126 % | 0.122 / 0.159 % |
+| code 1, 240 uA range, model / transistors | | 0.049 / 0.032 % | 0.012 / 0.038 % | 0.116 / 0.046 % |
 | controller calibrations off the model's balance, of 27 (own row) | 0 | 0 | 0 | 0 |
 
 The controller's own RTL is then checked against the model at the same corner
@@ -241,7 +241,7 @@ OpenRCX rules and with a 5 % early and late derate. CLK (1 MHz) and both phase e
 clocks, the enables at a 25 ns half period, the shortest pulse or gap that the glitch
 filter passes. The three clocks are asynchronous to each other: every crossing is held to
 20 ns and only the hold checks between clocks are removed. The figures come from the flow
-bench of the same clean-clone run of 388e749, from the routed layout with extracted
+bench of the same clean-clone run of d08ed45, from the routed layout with extracted
 parasitics.
 
 | figure | value |
@@ -293,13 +293,13 @@ ring on VSS. The ten drain park devices continue the cascode row to the right, e
 dropping to its bus in a free column gap or onto its leg's jog line.
 
 Both cores are signed off on their own (signoff/dac_core.toml and signoff/mirror_core.toml,
-at the channel's three corners), in the same clean-clone run of 388e749:
+at the channel's three corners), in the same clean-clone run of d08ed45:
 
 | cell | area | wiring capacitance | DRC, LVS | row | result |
 |---|---|---|---|---|---|
 | dac_core | 42,244 um2 | 5,408 fF | pass, match | S-to-F ratio error, code 4 of the 120 uA range, 16 samples at tt (<= 0.35 %) | 0.003 to 0.195 %, SIGNOFF PASS |
-| mirror_core | 21,513 um2 | 3,224 fF | pass, match | trim step at the three corners (0.15 to 0.3 %) | worst 0.255 / 0.262 / 0.261 % (largest step, tt / slow / fast) |
-| mirror_core | | | | the same steps in 16 samples at tt | 0.112 to 0.358 %, missed, SIGNOFF OPEN |
+| mirror_core | 21,513 um2 | 3,408 fF | pass, match | trim step at the three corners (0.15 to 0.3 %) | worst 0.255 / 0.262 / 0.261 % (largest step, tt / slow / fast) |
+| mirror_core | | | | the same steps in 16 samples at tt | 0.132 to 0.401 %, missed, SIGNOFF OPEN |
 
 DRC is the kit's KLayout deck and Magic's full rules. LVS catches both planted layout faults
 (a DAC unit drawn on another group's track, and a mirror base unit typed as a diode unit in the placement table).
@@ -328,7 +328,9 @@ to catch:
 
 signoff/pending lists what is not met, and CI prints it: the trim-leg weights at the slow
 and fast corners and the mirror core's trim steps under mismatch, each missed after the
-three attempts recorded in doc/failures.rst.
+three attempts recorded in doc/failures.rst. CI takes about 44 minutes on 8 cores (2,620 s
+in the run above), over the 30 minutes that the specification aims at: the pulse bench's
+19 whole-channel runs and the startup bench that follows them set the time.
 
 ## Running it
 

@@ -7,7 +7,7 @@ cathodic sink so that both phases of every pulse carry the same charge, because 
 into the electrode causes gas and pH change in tissue.
 
 Unless stated otherwise, every figure below comes from the clean-clone `.ci/run` of commit
-388e749 (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
+d08ed45 (`signoff run signoff/channel.toml`). In that run the DAC core and the mirror core
 are simulated from their extracted layouts, the other analog blocks from their schematics
 with junction areas and estimated wire loads, and the controller is co-simulated from its
 RTL. Model figures come from the Verilog-A model in the same run, and controller figures
@@ -89,20 +89,20 @@ Limits are the specification's unless marked as the project's own. The mismatch 
 
 | parameter | condition | typical (tt) | worst (where) | limit | source |
 |---|---|---|---|---|---|
-| charge mismatch per pulse | code 15, 120 uA range, 2 us gap | 0.001 % | 0.023 % (slow) | 0.5 % | transistors, extracted cores |
-| charge mismatch, mismatch run | code 15 | | 0.157 % (sample) | 0.5 % | transistors, extracted cores |
-| charge mismatch | code 8 / code 4 | 0.004 / 0.015 % | 0.049 / 0.064 % (fast) | 1 % | transistors, extracted cores |
-| charge mismatch, mismatch run | code 8 / code 4 | | 0.283 / 0.202 % (sample) | 1 % | transistors, extracted cores |
+| charge mismatch per pulse | code 15, 120 uA range, 2 us gap | 0.002 % | 0.031 % (fast) | 0.5 % | transistors, extracted cores |
+| charge mismatch, mismatch run | code 15 | | 0.118 % (sample) | 0.5 % | transistors, extracted cores |
+| charge mismatch | code 8 / code 4 | 0.017 / 0.012 % | 0.038 / 0.052 % (fast) | 1 % | transistors, extracted cores |
+| charge mismatch, mismatch run | code 8 / code 4 | | 0.139 / 0.270 % (sample) | 1 % | transistors, extracted cores |
 | charge mismatch, every code and range | each range calibrated at its code 15 | 0.082 % | 0.122 % (fast, code 1 of 60 uA) | 0.2 % (stretch) | model |
-| amplitude error | code 15, 120 uA range | 0.39 % | 0.55 % (fast), 1.63 % (sample) | 5 % | transistors, extracted cores |
+| amplitude error | code 15, 120 uA range | 0.39 % | 0.55 % (fast), 1.60 % (sample) | 5 % | transistors, extracted cores |
 | amplitude error, every code and range | | 0.42 % | 0.61 % (fast) | 5 % (own) | model |
 | model against transistors | code-15 amplitude | 0.004 % | 0.014 % (fast) | 1 % | model and transistors |
-| DNL | 16 codes, both phases | 0.0003 LSB | 0.016 LSB (sample) | 0.25 LSB | transistors, extracted cores |
-| amplitude change with ELEC | 0.9 V to VDD - 0.9 V, code 15 | 0.021 % | 0.049 % (fast) | 1 % | transistors, extracted cores |
+| DNL | 16 codes, both phases | 0.0003 LSB | 0.015 LSB (sample) | 0.25 LSB | transistors, extracted cores |
+| amplitude change with ELEC | 0.9 V to VDD - 0.9 V, code 15 | 0.021 % | 0.048 % (fast) | 1 % | transistors, extracted cores |
 | idle electrode leakage | 70 C, after a code-15 pulse, every idle state | 0.004 nA | 0.008 nA (fast) | 5 nA | transistors, extracted cores |
-| stray charge before calibration done | phase enables pulsed | 0.058 pC | 0.064 pC (fast) | 10 pC | transistors, extracted cores |
+| stray charge before calibration done | phase enables pulsed | 0.059 pC | 0.064 pC (fast) | 10 pC | transistors, extracted cores |
 | charge from a supply ramp | either order | 0.93 pC | 1.07 pC (fast) | 10 pC (own) | transistors, extracted cores |
-| electrode current, one supply up | | 0.02 nA | 0.36 nA (fast) | 5 nA (own) | transistors, extracted cores |
+| electrode current, one supply up | | 0.017 nA | 0.54 nA (fast) | 5 nA (own) | transistors, extracted cores |
 | calibration time | enable to CAL_DONE | 258.5 us | 258.5 us | 300 us | transistors and RTL |
 | calibration time, one failed verification | | 294.9 us | | 300 us (own) | RTL |
 | calibrations off the model's balance | 27 per corner, comparator offset and noise drawn | 0 | 0 (every corner) | 0 (own) | RTL on the model |
@@ -111,16 +111,23 @@ Limits are the specification's unless marked as the project's own. The mismatch 
 | residual at the found trim | half step on, code 15 | 0.023 % | 0.044 % (slow) | 0.15 % (own) | transistors, extracted cores |
 | trim step | smallest / largest of 63 | 0.236 / 0.254 % | 0.219 / 0.261 % | 0.15 / 0.3 % (own) | transistors, extracted cores |
 | trim span | TRIM 0 / TRIM 63 | -7.87 / 7.90 % | -7.86 / 7.88 % | -7.5 / 7.5 % (own) | transistors, extracted cores |
-| thin-oxide peak of the mirror and DAC units at pulse openings | code 15, 120 and 240 uA ranges | 1.30 V | 1.33 V (slow) | 1.95 V (own) | transistors, extracted cores |
+| thin-oxide peak of the mirror and DAC units at pulse openings, in the states with the bias down and through supply ramps | openings: code 15, 120 and 240 uA ranges; bias down: power-up with EN low in either supply order, ramps included, RANGE 3, IDLE, LOCKED | 1.30 V (openings), 0.96 V (bias down) | 1.33 V (slow, openings), 1.02 V (fast, bias down) | 1.95 V (own) | transistors and RTL, extracted cores |
 | gate-line loop phase margin | | 71.6 deg | 68.4 deg (fast) | 60 deg | transistors |
 | integrator phase margin | worse loop state | 69.0 deg | 68.8 deg (slow) | 60 deg | transistors |
 | comparator decision | 50 mV overdrive | 0.121 us | 0.130 us (fast) | 2 us (own) | transistors |
-| width-error difference of the phase paths | code 15 | 1.8 ns | 5.4 ns (slow) | 50 ns (own) | transistors and RTL |
+| width-error difference of the phase paths | code 15 | 0.6 ns | 11.8 ns (fast) | 50 ns (own) | transistors and RTL |
 | power-on reset release | 1 ms VDD18 ramp | 1.25 V | 1.47 V (slow) | 1.65 V (own) | transistors |
 | controller setup / hold slack | routed, slow and fast, 5 % derate | | 5.11 / 0.157 ns | 0 ns | flow |
 
+The thin-oxide row covers the mirror and DAC units (gate to source, and every unit drain to
+its source and gate) at pulse openings (stress bench) and in every state in which the
+controller holds the bias down (idle_stress bench, whole channel with the RTL co-simulated):
+power-up with EN low in either supply order, the supply ramps themselves included, EN high
+with RANGE 3, IDLE after EN falls, and LOCKED, with VDD returning while locked. The worst
+bias-down figure is taken as EN falls during a calibration.
+
 The residual charge of the model over 10,000 pulses at 1 kHz (codes 1 to 15 and ranges 0
-to 2 drawn with a fixed seed) is 32.2 nC at tt, 35.0 nC at slow and 39.2 nC at fast, a
+to 2 drawn with a fixed seed) is 32.1 nC at tt, 34.9 nC at slow and 39.1 nC at fast, a
 mean DC current of 3.2 to 3.9 nA.
 
 The controller's RTL was calibrated 27 times at each corner on the model's
@@ -133,7 +140,7 @@ each noisy one on the model's balance.
 ## Mismatch before trim
 
 Over the 16 samples at tt, the source-to-sink ratio at TRIM 32 with the half-step leg off
-lies between -0.34 % and +0.49 % at code 15, well inside the +-7.5 % trim span. The
+lies between -0.18 % and +0.51 % at code 15, well inside the +-7.5 % trim span. The
 nominal ratio error at TRIM 32 is 0.13 to 0.14 % at the three corners and the crossings
 (trim bench), and the search finds TRIM 31 at all three corners.
 
@@ -145,7 +152,7 @@ nominal ratio error at TRIM 32 is 0.13 to 0.14 % at the three corners and the cr
 | one search or verification trial | 18 us |
 | EN rising to CAL_DONE | 258.5 us, 294.9 us with one failed verification |
 | repeated search after a second failed verification | CAL_DONE about 440 us after EN |
-| PH_CATH or PH_ANOD edge to its switch | the glitch filter's delay; the filter changes a width by at most 1.5 ns, and the width errors of the two phase paths differ by at most 5.4 ns |
+| PH_CATH or PH_ANOD edge to its switch | the glitch filter's delay; the filter changes a width by at most 1.5 ns, and the width errors of the two phase paths differ by at most 11.8 ns |
 
 ## Curves
 
@@ -164,8 +171,7 @@ The two cores as drawn in Magic (scripts/layout_png.py):
 Cathodic amplitude error and net charge against code for each range at tt, from the model
 (lines) and from transistor pulses with the extracted cores at codes 1, 3 and 15 (points),
 each range at the trim found for it, drawn by scripts/plot_model.py from the model bench of
-`signoff sim signoff/channel.toml model --corner tt --samples 0` on commit 5d0379f (the same
-figures as the clean-clone run of 388e749):
+the same clean-clone run:
 
 ![amplitude error and mismatch against code](model_codes.png)
 
