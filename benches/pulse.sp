@@ -7,8 +7,8 @@
 
 .param tr=10n
 
-* KLU takes this bench's 19 runs (three corners, 16 samples) about 30 % faster than the
-* default sparse solver (7.4 against 10.3 minutes at tt alone). The leakage and idle_stress
+* KLU takes this bench's 19 runs (three corners, 16 samples) about 25 % faster than the
+* default sparse solver (8 to 10 against 10 to 13 minutes a run on eight busy cores). The leakage and idle_stress
 * benches keep the default: with KLU they took up to three times as long.
 .option klu
 

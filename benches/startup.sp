@@ -7,8 +7,8 @@
 
 .param tr=10n
 
-* KLU: 14 minutes at tt on a partly loaded machine, against 21 to 24 minutes a corner with
-* the default sparse solver in a clean-clone run; the figures at tt agree to four digits.
+* KLU: 13.5 to 14.6 minutes a corner against 21 to 24 with the default sparse solver
+* (clean-clone runs); the stray charges move by less than 0.0001 pC, the rest not at all.
 .option klu
 
 * SUPPLY SEQUENCES

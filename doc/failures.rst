@@ -446,8 +446,8 @@ the order of the rows, and the startup bench, whose row comes later, began 28 mi
 and ran 19 minutes a corner, ending the spec check at 48 minutes. A machine twice as slow
 takes the run past the limit.
 
-The pulse and startup benches now use ngspice's KLU solver. The pulse bench at tt takes 7.4
-instead of 10.3 minutes alone, and 8 to 10 minutes a run on eight busy cores. Its figures
+The pulse and startup benches now use ngspice's KLU solver. The pulse bench's runs take 8 to 10
+minutes each on eight busy cores, against 10 to 13 with the default solver. Its figures
 move only by the time steps that the two solvers take (clean-clone runs of 5a0f2bb and
 2733e1b): the charge mismatch by at most 0.016 % of phase charge (code 8 at tt, 0.001
 against 0.017 %, limit 1 %), the edge charges by up to 2.2 pC (slow), and the width-error
@@ -456,7 +456,7 @@ startup bench took 13.5 to 14.6 minutes a corner in the clean-clone run of d08ed
 21 to 24 with the default solver in that of 2733e1b; its stray charges moved by less than
 0.0001 pC, and every other figure of the two runs is the same. KLU for every channel run
 was tried and dropped: idle_stress went from about 3.5 to more than 13 minutes a corner and
-leakage at fast from 7 to more than 19, and the first 100 us of idle_stress at tt took 6 %
+leakage at fast from 6.5 to more than 18, and the first 100 us of idle_stress at tt took 6 %
 more time points and 65 % more Newton iterations with KLU.
 
 The clean-clone run of d08ed45 took 2,620 s, its spec check 2,251 s, against 3,289 and

@@ -119,9 +119,12 @@ Limits are the specification's unless marked as the project's own. The mismatch 
 | power-on reset release | 1 ms VDD18 ramp | 1.25 V | 1.47 V (slow) | 1.65 V (own) | transistors |
 | controller setup / hold slack | routed, slow and fast, 5 % derate | | 5.11 / 0.157 ns | 0 ns | flow |
 
-The thin-oxide row covers the mirror and DAC units (gate to source, and every unit drain to
-its source and gate) at pulse openings (stress bench) and in every state in which the
-controller holds the bias down (idle_stress bench, whole channel with the RTL co-simulated):
+The thin-oxide row covers the mirror and DAC units at pulse openings and in every state in
+which the controller holds the bias down. At pulse openings (stress bench) it reads the
+mirror units' gate to source, the diode and base drains to their source and gate, and the
+DAC gate line VGN; the trim-leg drains and the DAC unit drains are not read there. With the
+bias down (idle_stress bench, whole channel with the RTL co-simulated) it reads every unit
+drain of both cores as well, to its source and gate:
 power-up with EN low in either supply order, the supply ramps themselves included, EN high
 with RANGE 3, IDLE after EN falls, and LOCKED, with VDD returning while locked. The worst
 bias-down figure is taken as EN falls during a calibration.
