@@ -328,7 +328,9 @@ to catch:
 
 signoff/pending lists what is not met, and CI prints it: the trim-leg weights at the slow
 and fast corners and the mirror core's trim steps under mismatch, each missed after the
-three attempts recorded in doc/failures.rst. CI takes about 44 minutes on 8 cores (2,620 s
+three attempts recorded in doc/failures.rst. It also lists the trim-leg drains and the DAC
+unit drains, which the stress bench does not read at pulse openings (they are read with the
+bias down, in idle_stress). CI takes about 44 minutes on 8 cores (2,620 s
 in the run above), over the 30 minutes that the specification aims at: the pulse bench's
 19 whole-channel runs and the startup bench that follows them set the time.
 
